@@ -8,7 +8,7 @@ cdet in 0 10p
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-xdut in outp outn vdd 0 outn outp sum corr settleout vdd onechannel_core
+xdut in outp outn vdd 0 outn outp sum corr settleout vdd vdd 0 onechannel_core
 csettleout settleout 0 10f
 * break between the servo correction output and the summing node
 vinj sum corr dc 0 ac 0

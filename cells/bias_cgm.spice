@@ -69,30 +69,83 @@ XCPC7 vbpc vss cap_cmim w=30u l=30u
 XCPC8 vbpc vss cap_cmim w=30u l=30u
 
 * SUPPLY DETECTOR
-* The detector trips when the 93 kOhm string carries the 5 uA of XMPD, near vdd = Vgs + 0.47 V.
-* The I R part grows with the core current, so the trip is early at slow and late at fast,
-* which offsets the longer timer delay at slow.
-* With four segments (Vgs + 0.6 V) it never tripped at 70 C and 1.08 V, and at the other corners the
-* full-supply margin of 20% left detect near its switching point.
-XRD1 vdd sense1 vss rppd w=0.5u l=60u b=0
-XRD2 sense1 sense2 vss rppd w=0.5u l=60u b=0
-XRD3 sense2 sense vss rppd w=0.5u l=60u b=0
-XMD1 sense sense vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMD2 detect sense vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPD detect pcore vdd vdd sg13_lv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   $ 5 uA from the core
-XMNQ1 armed detect vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ long, slow input
-XMPQ1 armed detect vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMNQ2 early armed vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPQ2 early armed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* XMD2 outruns XMNL2, a copy of the XMD1 current, once the share of vdd across the XRDT segments reaches
+* the Vsg of XMD1. The trip is a resistor ratio times a Vsg, and XRD1 sets the reference current from
+* the supply alone, so the trip does not depend on the core. Below the trip XMNL2 holds detect low.
+XRDT1 vdd dt1 vss rhigh w=0.5u l=100u b=0   $ ten equal segments set the ratio, 0.4 uA
+XRDT2 dt1 dt2 vss rhigh w=0.5u l=100u b=0
+XRDT3 dt2 dt3 vss rhigh w=0.5u l=100u b=0
+XRDT4 dt3 dt4 vss rhigh w=0.5u l=100u b=0
+XRDT5 dt4 dt5 vss rhigh w=0.5u l=100u b=0
+XRDT6 dt5 tap vss rhigh w=0.5u l=100u b=0
+XRDB1 tap db1 vss rhigh w=0.5u l=100u b=0
+XRDB2 db1 db2 vss rhigh w=0.5u l=100u b=0
+XRDB3 db2 db3 vss rhigh w=0.5u l=100u b=0
+XRDB4 db3 vss vss rhigh w=0.5u l=100u b=0
+XCDB tap vss cap_cmim w=9u l=9u   $ 0.12 pF against the XMD2 gate, so the divider keeps its ratio on the ramp
+XMNHY db3 armed vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ hysteresis, shorts XRDB4 once tripped
+XMD1 dref dref vdd vdd sg13_lv_pmos w=5u l=5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   $ 25 um^2 for matching
+XMD2 detect tap vdd vdd sg13_lv_pmos w=5u l=5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   $ 25 um^2 for matching
+XRD1 dref nref vss rhigh w=0.5u l=100u b=0
+XMNL1 nref nref vss vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   $ 25 um^2 for matching
+XMNL2 detect nref vss vss sg13_lv_nmos w=5u l=5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u   $ 25 um^2 for matching
+XMNQ1 early detect vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ long, slow input
+XMPQ1 early detect vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNQ2 armed early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPQ2 armed early vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * SETTLE TIMER
-XMPT timer pcore vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ 1 uA
-XMNR timer early vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ holds the cap until the trip
-XCT timer vss cap_cmim w=36.3u l=36.3u   $ 2 pF, about 1 us to the settle threshold at typ
+* An RC from armed, compared by XMQM with vdd less a Vsg. The delay grows as Vsg/vdd falls, which
+* offsets the earlier trip of a fast part at high supply.
+XRM1 armed rm1 vss rppd w=0.5u l=138u b=0   $ 355 kOhm in all, 1.26 us with XCT
+XRM2 rm1 rm2 vss rppd w=0.5u l=138u b=0
+XRM3 rm2 rm3 vss rppd w=0.5u l=138u b=0
+XRM4 rm3 rm4 vss rppd w=0.5u l=138u b=0
+XRM5 rm4 timer vss rppd w=0.5u l=138u b=0
+XMNR timer early vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ clears the cap when the detector falls back
+XCT timer vss cap_cmim w=48.6u l=48.6u   $ 3.6 pF, so settle falls once the bias lines and the fast servo have settled
+XMQM qm timer vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ long, slow input
+XMNQM qm qbias vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* SETTLE INVERTER CHAIN
-XMNI1 delay1 timer vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ long, limits crowbar current
-XMPI1 delay1 timer vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ threshold near 0.55 V
+* COMPARATOR BIAS
+XMPD qbias pcore vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ 1 uA from the core
+XMNB qbias qbias vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ long, sinks that track each other
+
+* CORE CONDUCTS
+XMPC con pcore vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ 1 uA from the core
+XRCO1 con rco1 vss rhigh w=0.5u l=170u b=0   $ 1.5 MOhm, con near vdd at full core current
+XRCO2 rco1 rco2 vss rhigh w=0.5u l=170u b=0
+XRCO3 rco2 vss vss rhigh w=0.5u l=170u b=0
+XMNC1 coff con vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPC1 coff con vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNC2 coreon coff vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPC2 coreon coff vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* TIMEOUT
+* A slower RC, started once the core conducts, ends settle whatever the detector does.
+* On a supply ramp slower than about 5 us it can end settle before the detector trips.
+XRO1 coreon ro1 vss rppd w=0.5u l=259u b=0   $ 1.33 MOhm in all, 5.3 us with XCO
+XRO2 ro1 ro2 vss rppd w=0.5u l=259u b=0
+XRO3 ro2 ro3 vss rppd w=0.5u l=259u b=0
+XRO4 ro3 ro4 vss rppd w=0.5u l=259u b=0
+XRO5 ro4 ro5 vss rppd w=0.5u l=259u b=0
+XRO6 ro5 ro6 vss rppd w=0.5u l=259u b=0
+XRO7 ro6 ro7 vss rppd w=0.5u l=259u b=0
+XRO8 ro7 ro8 vss rppd w=0.5u l=259u b=0
+XRO9 ro8 ro9 vss rppd w=0.5u l=259u b=0
+XRO10 ro9 tout vss rppd w=0.5u l=259u b=0
+XCO tout vss cap_cmim w=51.6u l=51.6u   $ 4 pF, later than the longest timer path
+XMNQT qt tout vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ long, slow input
+XMPQT qt tout vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* SETTLE LOGIC
+* settle stays high while both qm and qt are high.
+XMNA1 nd qm na vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ long, limits crowbar current
+XMNA2 na qt vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPA1 nd qm vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPA2 nd qt vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNI1 delay1 nd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPI1 delay1 nd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMNI2 delay2 delay1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPI2 delay2 delay1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMNI3 settle delay2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ drives a few pF of switch gates

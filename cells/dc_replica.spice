@@ -1,24 +1,24 @@
 .subckt dc_replica ref vdd vss vbp vbpc vbnc settle
 * SCALED MAIN AMPLIFIER
 * tia_main at one fifth, with its output divider, so ref sits at the level of in
-* Finger widths follow tia_main except the PMOS, 8 um fingers against 10 um.
-XMN nd ref vss vss sg13_lv_nmos w=20u l=0.5u ng=2 as=4.4p ad=3.4p ps=24.8u pd=20.7u
-XMNC amp vbnc nd vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPC amp vbpc pd vdd sg13_lv_pmos w=24u l=0.3u ng=2 as=5.5p ad=4.1p ps=29.4u pd=24.7u
+* NMOS fingers of 9 um as in tia_main, since the finger width moves Vgs by several mV.
+* The PMOS has 8 um fingers against 10 um in tia_main. vbnc is left unused, as in tia_main.
+XMN amp ref vss vss sg13_lv_nmos w=18u l=0.6u ng=2 as=6.12p ad=3.42p ps=37.4u pd=18.8u
+XMPC amp vbpc pd vdd sg13_lv_pmos w=64u l=0.3u ng=8 as=13.6p ad=12.2p ps=83.3u pd=67.0u
 * PMOS gate straight at vbp because it carries no signal
 XMP pd vbp vdd vdd sg13_lv_pmos w=32u l=0.3u ng=4 as=6.8p ad=5.4p ps=40.7u pd=33.4u
 
 * divider at five times the tia_main resistance, in equal segments
-XRL1 vdd rl1 vss rppd w=1u l=48.3u b=0
-XRL2 rl1 rl2 vss rppd w=1u l=48.3u b=0
-XRL3 rl2 rl3 vss rppd w=1u l=48.3u b=0
-XRL4 rl3 rl4 vss rppd w=1u l=48.3u b=0
-XRL5 rl4 amp vss rppd w=1u l=48.3u b=0
-XRL6 amp rl6 vss rppd w=1u l=18.6u b=0
-XRL7 rl6 rl7 vss rppd w=1u l=18.6u b=0
-XRL8 rl7 rl8 vss rppd w=1u l=18.6u b=0
-XRL9 rl8 rl9 vss rppd w=1u l=18.6u b=0
-XRL10 rl9 vss vss rppd w=1u l=18.6u b=0
+XRL1 vdd rl1 vss rppd w=1u l=273u b=0
+XRL2 rl1 rl2 vss rppd w=1u l=273u b=0
+XRL3 rl2 rl3 vss rppd w=1u l=273u b=0
+XRL4 rl3 rl4 vss rppd w=1u l=273u b=0
+XRL5 rl4 amp vss rppd w=1u l=273u b=0
+XRL6 amp rl6 vss rppd w=1u l=105u b=0
+XRL7 rl6 rl7 vss rppd w=1u l=105u b=0
+XRL8 rl7 rl8 vss rppd w=1u l=105u b=0
+XRL9 rl8 rl9 vss rppd w=1u l=105u b=0
+XRL10 rl9 vss vss rppd w=1u l=105u b=0
 
 * FEEDBACK AND LOW-PASS FILTER
 * The feedback resistor is the filter resistor and ref is the amplifier input.

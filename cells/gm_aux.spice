@@ -1,122 +1,90 @@
-.subckt gm_aux in ref sum vdd vss vbp vbpc vbnc settle
-* The cascode gates vbpc and vbnc are not used. Each branch stacks two devices so that it fits at 1.08 V.
+.subckt gm_aux in ref sum vdd vss vbp settle
 
 * IN HALF
 * inverter on in, drains at sum
-XMNI sum in vss vss sg13_lv_nmos w=168u l=0.8u ng=16 ad=28.56p as=32.13p pd=173.4u ps=195.1u
-XMPI sum gpi vdd vdd sg13_lv_pmos w=300u l=0.5u ng=30 ad=51p as=54.4p pd=310.2u ps=330.9u
+XMNI sum in vss vss sg13_lv_nmos w=210u l=0.8u ng=20 ad=35.7p as=39.27p pd=216.8u ps=238.5u   $ 168 um2 against flicker
+XMPI sum gpi vdd vdd sg13_lv_pmos w=400u l=0.5u ng=40 ad=68p as=71.4p pd=413.6u ps=435.2u
 
 * PMOS gate coupling, 40 pF
-XCI1 gpi in cap_cmim w=30u l=30u
-XCI2 gpi in cap_cmim w=30u l=30u
-XCI3 gpi in cap_cmim w=30u l=30u
-XCI4 gpi in cap_cmim w=30u l=30u
-XCI5 gpi in cap_cmim w=30u l=30u
-XCI6 gpi in cap_cmim w=30u l=30u
-XCI7 gpi in cap_cmim w=30u l=30u
-XCI8 gpi in cap_cmim w=30u l=30u
-XCI9 gpi in cap_cmim w=30u l=30u
-XCI10 gpi in cap_cmim w=30u l=30u
-XCI11 gpi in cap_cmim w=30u l=30u
-XCI12 gpi in cap_cmim w=30u l=30u
-XCI13 gpi in cap_cmim w=30u l=30u
-XCI14 gpi in cap_cmim w=30u l=30u
-XCI15 gpi in cap_cmim w=30u l=30u
-XCI16 gpi in cap_cmim w=30u l=30u
-XCI17 gpi in cap_cmim w=30u l=30u
-XCI18 gpi in cap_cmim w=30u l=30u
-XCI19 gpi in cap_cmim w=30u l=30u
-XCI20 gpi in cap_cmim w=30u l=30u
-XCI21 gpi in cap_cmim w=30u l=30u
-XCI22 gpi in cap_cmim w=30u l=30u
-XCI23 gpi in cap_cmim w=30u l=30u
-XCI24 gpi in cap_cmim w=30u l=30u
-XCI25 gpi in cap_cmim w=30u l=30u
-XCI26 gpi in cap_cmim w=30u l=30u
-XCI27 gpi in cap_cmim w=30u l=30u
-XCI28 gpi in cap_cmim w=30u l=30u
-XCI29 gpi in cap_cmim w=30u l=30u
-XCI30 gpi in cap_cmim w=30u l=30u
+* Top plates on in, so the bottom plates load gpi with their 0.4 pF to the substrate rather than in.
+XCI1 in gpi cap_cmim w=30u l=30u
+XCI2 in gpi cap_cmim w=30u l=30u
+XCI3 in gpi cap_cmim w=30u l=30u
+XCI4 in gpi cap_cmim w=30u l=30u
+XCI5 in gpi cap_cmim w=30u l=30u
+XCI6 in gpi cap_cmim w=30u l=30u
+XCI7 in gpi cap_cmim w=30u l=30u
+XCI8 in gpi cap_cmim w=30u l=30u
+XCI9 in gpi cap_cmim w=30u l=30u
+XCI10 in gpi cap_cmim w=30u l=30u
+XCI11 in gpi cap_cmim w=30u l=30u
+XCI12 in gpi cap_cmim w=30u l=30u
+XCI13 in gpi cap_cmim w=30u l=30u
+XCI14 in gpi cap_cmim w=30u l=30u
+XCI15 in gpi cap_cmim w=30u l=30u
+XCI16 in gpi cap_cmim w=30u l=30u
+XCI17 in gpi cap_cmim w=30u l=30u
+XCI18 in gpi cap_cmim w=30u l=30u
+XCI19 in gpi cap_cmim w=30u l=30u
+XCI20 in gpi cap_cmim w=30u l=30u
+XCI21 in gpi cap_cmim w=30u l=30u
+XCI22 in gpi cap_cmim w=30u l=30u
+XCI23 in gpi cap_cmim w=30u l=30u
+XCI24 in gpi cap_cmim w=30u l=30u
+XCI25 in gpi cap_cmim w=30u l=30u
+XCI26 in gpi cap_cmim w=30u l=30u
+XCI27 in gpi cap_cmim w=30u l=30u
+XCI28 in gpi cap_cmim w=30u l=30u
+XCI29 in gpi cap_cmim w=30u l=30u
+XCI30 in gpi cap_cmim w=30u l=30u
 
-* gate feed from vbp, 2.2 MOhm of rhigh
-* A feed of ten long PMOS held the gate 9.8 mV below vbp at typ, because their own gate current is larger
-* than that of XMPI. A pseudo-resistor would let the 0.2 nA gate current of XMPI move the gate by over 100 mV.
-XRBI1 vbp xrbi1 vss rhigh w=0.5u l=400u b=0
+* gate feed from gr, 2.2 MOhm of rhigh
+* R C^2 of 3.5e-15 ohm F^2 keeps the feed noise below the servo crossover.
+XRBI1 gr xrbi1 vss rhigh w=0.5u l=400u b=0
 XRBI2 xrbi1 gpi vss rhigh w=0.5u l=400u b=0
 
 * settle switch, transmission gate
-XMSI gpi settle vbp vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
-* Its well sits at vbp, as with the well at vdd the switch stayed near threshold at slow and left the gate 17 mV low.
-XMSI2 gpi settleb vbp vbp sg13_lv_pmos w=16u l=0.13u ng=2 as=4.1p ad=2.72p ps=25.0u pd=16.7u
+* Small, because its channel charge lands on gpi when settle falls. The PMOS well sits at gr, as with
+* the well at vdd the switch stayed near threshold at slow.
+XMSI gpi settle gr vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMSI2 gpi settleb gr gr sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * REF HALF
-* equal inverter on ref, split into two branches
-XMNR xa ref vss vss sg13_lv_nmos w=168u l=0.8u ng=16 ad=28.56p as=32.13p pd=173.4u ps=195.1u
-XMPR xb gpr vdd vdd sg13_lv_pmos w=300u l=0.5u ng=30 ad=51p as=54.4p pd=310.2u ps=330.9u
+* the in half at a quarter, its drains at r, its PMOS gate the DC level of gpi
+XMNR r ref vss vss sg13_lv_nmos w=52.5u l=0.8u ng=5 ad=8.93p as=10.71p pd=54.2u ps=65.0u
+XMPR r gr vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10 ad=17p as=18.7p pd=103.4u ps=112.2u
 
-* PMOS gate decoupled to vdd, with the feed of the in half
-* ref carries no signal, and ref is a high-impedance node. Coupled to ref, the gate took the feed's noise
-* with ref, a tenth of the output noise power at typ.
-XCR1 vdd gpr cap_cmim w=30u l=30u
-XCR2 vdd gpr cap_cmim w=30u l=30u
-XCR3 vdd gpr cap_cmim w=30u l=30u
-XCR4 vdd gpr cap_cmim w=30u l=30u
-XCR5 vdd gpr cap_cmim w=30u l=30u
-XCR6 vdd gpr cap_cmim w=30u l=30u
-XCR7 vdd gpr cap_cmim w=30u l=30u
-XCR8 vdd gpr cap_cmim w=30u l=30u
-XCR9 vdd gpr cap_cmim w=30u l=30u
-XCR10 vdd gpr cap_cmim w=30u l=30u
-XCR11 vdd gpr cap_cmim w=30u l=30u
-XCR12 vdd gpr cap_cmim w=30u l=30u
-XCR13 vdd gpr cap_cmim w=30u l=30u
-XCR14 vdd gpr cap_cmim w=30u l=30u
-XCR15 vdd gpr cap_cmim w=30u l=30u
-XCR16 vdd gpr cap_cmim w=30u l=30u
-XCR17 vdd gpr cap_cmim w=30u l=30u
-XCR18 vdd gpr cap_cmim w=30u l=30u
-XCR19 vdd gpr cap_cmim w=30u l=30u
-XCR20 vdd gpr cap_cmim w=30u l=30u
-XCR21 vdd gpr cap_cmim w=30u l=30u
-XCR22 vdd gpr cap_cmim w=30u l=30u
-XCR23 vdd gpr cap_cmim w=30u l=30u
-XCR24 vdd gpr cap_cmim w=30u l=30u
-XCR25 vdd gpr cap_cmim w=30u l=30u
-XCR26 vdd gpr cap_cmim w=30u l=30u
-XCR27 vdd gpr cap_cmim w=30u l=30u
-XCR28 vdd gpr cap_cmim w=30u l=30u
-XCR29 vdd gpr cap_cmim w=30u l=30u
-XCR30 vdd gpr cap_cmim w=30u l=30u
+* DRAIN REGULATOR
+* Holds r at the level of ref, which is the level of sum to a few mV, so both halves see equal drain voltages.
+* Sensing sum itself latched at start-up, with sum high, r high and XMPI on hard. XMPR mirrors XMPG at 38 to 1,
+* and the pair sets the current of XMPG. gr stays a diode node, which no amplifier output could reach at fast.
+XMA1 ad r at vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=21.36u ps=42.72u   $ wide, so the tail keeps 0.2 V at slow
+XMA2 bd ref at vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=21.36u ps=42.72u
+XMAL1 ad ad vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMAL2 gr ad vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMAL3 bd bd vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ matches the drain of XMA2
+XMPG gr gr vdd vdd sg13_lv_pmos w=2.6u l=0.5u ng=1 ad=0.88p as=0.88p pd=5.88u ps=5.88u   $ a 38th of XMPR, so the pair balances near r = ref
+* 8 uA tail
+XMAT at vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* 4 pF sets the regulator's dominant pole at gr
+XCGR gr vdd cap_cmim w=52u l=52u
 
-
-XRBR1 vbp xrbr1 vss rhigh w=0.5u l=400u b=0
-XRBR2 xrbr1 gpr vss rhigh w=0.5u l=400u b=0
-XMSR gpr settle vbp vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
-XMSR2 gpr settleb vbp vbp sg13_lv_pmos w=16u l=0.13u ng=2 as=4.1p ad=2.72p ps=25.0u pd=16.7u
+* SETTLE BOOST
+* While settle is high gr also carries the 40 pF of gpi. Tail and diode grow together by 16,
+* so the balance and the level of gr stay as they are. Drains are switched, so the switch
+* resistance does not move the copied currents.
+XMAT2 atb vbp vdd vdd sg13_lv_pmos w=120u l=1u ng=15 ad=20.4p as=23.8p pd=124.1u ps=144.6u
+XMATS at settled atb vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=4.08p pd=17.36u ps=26.04u   $ wide, so the boosted tail keeps its headroom
+XMPG2 grb gr vdd vdd sg13_lv_pmos w=39u l=0.5u ng=15 ad=5.72p as=6.63p pd=45.8u ps=52.5u
+XMPGS gr settled grb vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=4.08p pd=17.36u ps=26.04u
 
 * local settle inverter
 XMIN settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIP settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* PMOS mirror, sources the ref NMOS current into sum
-* Vsg near vdd - v(sum) at typ, so the ref NMOS drain sits near v(sum)
-XMPD xa xa vdd vdd sg13_lv_pmos w=52u l=1u ng=8 ad=8.84p as=11.05p pd=54.72u ps=68.4u
-XMPM sum xa vdd vdd sg13_lv_pmos w=52u l=1u ng=8 ad=8.84p as=11.05p pd=54.72u ps=68.4u
-
-* NMOS mirror, sinks the ref PMOS current from sum
-* copies of the input NMOS, so the diode sits near v(in)
-XMND xb xb vss vss sg13_lv_nmos w=168u l=0.8u ng=16 ad=28.56p as=32.13p pd=173.4u ps=195.1u
-XMNM sum xb vss vss sg13_lv_nmos w=168u l=0.8u ng=16 ad=28.56p as=32.13p pd=173.4u ps=195.1u
-
-* WIRE LOADS
-* estimated wire load
-CW_sum sum vss 10f
-* estimated wire load
-CW_xa xa vss 5f
-* estimated wire load
-CW_xb xb vss 5f
-* estimated wire load
-CW_gpi gpi vss 5f
-* estimated wire load
-CW_gpr gpr vss 5f
+* DELAYED SETTLE FOR THE BOOST
+* The boost ends some 100 ns after settle falls, so gpi is released while gr is still held.
+* The weak pull-up against the switch gates sets the delay.
+XMIND settled settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIPD settled settle vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ weak, sets the delay
 .ends gm_aux

@@ -1,9 +1,10 @@
 .subckt onechannel_tia in outp outn vdd vss
 * each loop closes here, so a stability testbench can break it at the core's ports
-xcore in outp outn vdd vss outn outp sum sum settle settle onechannel_core
+* gm_aux has its own supply ports, so the start-up testbench can measure its current
+xcore in outp outn vdd vss outn outp sum sum settle settle vdd vss onechannel_core
 .ends onechannel_tia
 
-.subckt onechannel_core in outp outn vdd vss fbmain fbaux sum corr settleout settle
+.subckt onechannel_core in outp outn vdd vss fbmain fbaux sum corr settleout settle vddgm vssgm
 
 * BIAS
 xbias vdd vss vbp vbpc vbnc vbn settleout bias_cgm
@@ -13,7 +14,7 @@ xmain in outn fbmain vdd vss vbp vbpc vbnc settle tia_main
 
 * AUXILIARY PATH
 xreplica ref vdd vss vbp vbpc vbnc settle dc_replica
-xgm in ref sum vdd vss vbp vbpc vbnc settle gm_aux
+xgm in ref sum vddgm vssgm vbp settle gm_aux
 xaux sum outp fbaux vdd vss vbp vbpc vbnc settle tia_aux
 
 * OFFSET SERVO

@@ -33,9 +33,11 @@ XMNF vref vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 
 * LEVEL SHIFT
 * Follower from vint down to the steering gate, so vint stays inside the integrator's range at every corner
-* 40 uA, as at 10 uA the follower's own noise was a fifth of the output noise
-XMF vdd vint gate vss sg13_lv_nmos w=8u l=1u ng=4 as=1.7p ad=1.36p ps=10.7u pd=8.68u
-XMFB gate vbnl vss vss sg13_lv_nmos w=8u l=1u ng=4 as=1.7p ad=1.36p ps=10.7u pd=8.68u
+* 160 uA, as at 40 uA the follower and its source gave 9% of the output noise power
+XMF vdd vint gate vss sg13_lv_nmos w=32u l=1u ng=16 as=5.78p ad=5.44p ps=38.89u pd=37.36u
+XMFB gate vbnl vss vss sg13_lv_nmos w=32u l=1u ng=16 as=5.78p ad=5.44p ps=38.89u pd=37.36u
+* 3 pF keeps the follower's pole where the fast mode had it at 40 uA, and filters its noise
+XCG vdd gate cap_cmim w=45u l=45u
 
 * STEERING REFERENCE FILTER
 * 1.1 MOhm and 5.4 pF put a 27 kHz pole below the servo crossover, and settle shorts the resistor.
@@ -105,15 +107,18 @@ XMSW tsw settle vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * 12.2 pF, six parts to vdd and three to vss, so that vint powers up near 0.67 vdd, close to where it ends.
 * 9.5 pF gave 50 deg in fast mode at fast.
 * All to vdd, the fast mode had to slew it 0.3 V and at slow left outp 170 mV off when settle fell.
-XCI1 vdd vint cap_cmim w=30u l=30u
-XCI2 vdd vint cap_cmim w=30u l=30u
-XCI3 vdd vint cap_cmim w=30u l=30u
-XCI4 vdd vint cap_cmim w=30u l=30u
-XCI5 vdd vint cap_cmim w=30u l=30u
-XCI6 vint vss cap_cmim w=30u l=30u
-XCI7 vint vss cap_cmim w=30u l=30u
-XCI8 vdd vint cap_cmim w=30u l=30u
-XCI9 vint vss cap_cmim w=30u l=30u
+* 8.6 kOhm in series puts a zero near 1.5 MHz, which the fast mode needs for its phase margin.
+* A slower fast pair had the margin but could not slew the capacitor before settle fell.
+XRZ vint vcap vss rppd w=1u l=33u b=0
+XCI1 vdd vcap cap_cmim w=30u l=30u
+XCI2 vdd vcap cap_cmim w=30u l=30u
+XCI3 vdd vcap cap_cmim w=30u l=30u
+XCI4 vdd vcap cap_cmim w=30u l=30u
+XCI5 vdd vcap cap_cmim w=30u l=30u
+XCI6 vcap vss cap_cmim w=30u l=30u
+XCI7 vcap vss cap_cmim w=30u l=30u
+XCI8 vdd vcap cap_cmim w=30u l=30u
+XCI9 vcap vss cap_cmim w=30u l=30u
 
 * WIRES
 * estimated wire load

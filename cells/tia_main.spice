@@ -1,16 +1,16 @@
 .subckt tia_main in out fb vdd vss vbp vbpc vbnc settle
 
 * INPUT PAIR
-* weak inversion at 310 uA, about 4.6 mS, 50 um2 against flicker
-XMN1 xn in vss vss sg13_lv_nmos w=100u l=0.5u ng=10 as=22p ad=19p ps=124u pd=104u
+* vbnc is left unused. An NMOS cascode left both NMOS in triode at the 0.33 V output level of the fast corner.
+* 54 um2 against flicker. l=0.6u for output resistance, and 9 um fingers keep in at its former level.
+XMN1 out in vss vss sg13_lv_nmos w=90u l=0.6u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u
 * vbp mirror at DC, second transconductor at AC
 * short L halves the gate area and its leakage
 XMP1 xp gp vdd vdd sg13_lv_pmos w=160u l=0.3u ng=16 as=33.4p ad=30.4p ps=189u pd=166u
 
-* CASCODES
-* small device in strong inversion, so xn sits near 0.15 V below an output at about 0.34 V
-XMN2 out vbnc xn vss sg13_lv_nmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-XMP2 out vbpc xp vdd sg13_lv_pmos w=120u l=0.3u ng=8 as=27.3p ad=22.8p ps=154u pd=123u
+* CASCODE
+* wide for a low Vsg, which holds XMP1 60 mV clear of triode at slow
+XMP2 out vbpc xp vdd sg13_lv_pmos w=320u l=0.3u ng=32 as=63.8p ad=60.8p ps=353u pd=332u
 
 * PMOS GATE COUPLING
 * 20 pF against 0.5 pF of gate keeps 97% of the PMOS gm
@@ -48,10 +48,13 @@ XMIN settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 XMIP settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * OUTPUT LOAD
-* divider sets about 3.5 kOhm at the output, so the loaded gain stays near 28 and the output pole clears the loop crossover
+* 19.6 kOhm of divider, in parallel with XMN1, Rf and the PMOS cascode, sets about 3.3 kOhm and a loaded gain near 29
 * its Thevenin level of 0.28 vdd sits near the output level to keep its current small
-XRL1 vdd out vss rppd w=1u l=48.3u b=0
-XRL2 out vss vss rppd w=1u l=18.6u b=0
+XRL1 vdd out vss rppd w=1u l=273u b=0
+XRL2 out vss vss rppd w=1u l=105u b=0
+* The noise above the loop crossover grows with the gain over the output capacitance.
+* Without this 1.5 pF the SNR at fast was 190, and it costs 10 to 14 degrees of phase margin.
+XCL out vss cap_cmim w=31.8u l=31.8u
 
 * FEEDBACK
 * 30 kOhm

@@ -25,3 +25,11 @@ def test_unknown_corner_on_noise_stops_before_simulating():
     result = make("noise", "CORNER=nokit", "BRANCH=full")
     assert result.returncode != 0
     assert "signoff" not in result.stdout
+
+
+def test_pulse_at_fast_prints_figures_and_exits_zero():
+    # supply_current is a row of the typical corner alone, which signoff sim reports missed here
+    result = make("pulse", "CORNER=fast")
+    assert result.returncode == 0, result.stderr
+    for figure in ("diff_peak_mv", "peaking_ns", "main_peak_mv", "aux_peak_mv", "balance"):
+        assert figure in result.stdout

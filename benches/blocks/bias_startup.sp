@@ -29,19 +29,22 @@ XGSP vddl settle vddl vddl sg13_lv_pmos w=15u l=9.3u ng=1 ad=5.1p as=5.1p pd=30.
 
 .option method=gear reltol=1e-4
 .control
-save v(vdd) v(settle) v(xdut.early) v(xdut.timer) i(vmeasn) i(vmeasp) i(vdd) @n.xdut.xmn1.nsg13_lv_nmos[ids]
+save v(vdd) v(settle) v(xdut.armed) i(vmeasn) i(vmeasp) i(vdd) @n.xdut.xmn1.nsg13_lv_nmos[ids]
 tran 2n 10u 0 5n
 
 * SETTLE EDGE
+* A failed meas keeps the value that its name held before, so each starts at -1.
 let last = length(v(vdd)) - 1
 let halfvdd = v(vdd)[last] / 2
+let settle_fall_s = -1
+let settle_fall_first_s = -1
+let trip_s = -1
 meas tran settle_fall_s when v(settle)=halfvdd fall=last
 meas tran settle_fall_first_s when v(settle)=halfvdd fall=1
-* the trip releases the timer, and early can stay below half the supply while vdd ramps
-meas tran trip_s when v(xdut.timer)=0.05 rise=1
-meas tran vdd_trip_v find v(vdd) at=trip_s
-let settle_fall_us = settle_fall_s * 1e6
-let settle_fall_first_us = settle_fall_first_s * 1e6
+* armed rises to vdd, not to the final supply, when the detector trips
+let armed_rel = v(xdut.armed) - v(vdd) / 2
+meas tran trip_s when armed_rel=0 rise=last
+let settle_end_v = v(settle)[last]
 
 * FINAL CURRENTS
 let ibn = -i(vmeasn) * 1e6
@@ -65,9 +68,21 @@ let settle_p_us = exit_p_s * 1e6 - 1
 let settle_core_us = exit_core_s * 1e6 - 1
 let bias_settle_us = max(max(max(settle_n_us, settle_p_us), settle_core_us), 0)
 
-echo "settle_fall_us = $&settle_fall_us"
-echo "settle_fall_first_us = $&settle_fall_first_us"
-echo "vdd_trip_v = $&vdd_trip_v"
+* A settle still high at the end of the run never ended, and gives no settle_fall_us.
+if settle_fall_s > 0
+  if settle_end_v < halfvdd
+    let settle_fall_us = settle_fall_s * 1e6
+    let settle_fall_first_us = settle_fall_first_s * 1e6
+    echo "settle_fall_us = $&settle_fall_us"
+    echo "settle_fall_first_us = $&settle_fall_first_us"
+  end
+end
+if trip_s > 0
+  let trip_us = trip_s * 1e6
+  meas tran vdd_trip_v find v(vdd) at=trip_s
+  echo "trip_us = $&trip_us"
+  echo "vdd_trip_v = $&vdd_trip_v"
+end
 echo "ibn_ua = $&ibn_ua"
 echo "ibp_ua = $&ibp_ua"
 echo "icore_ua = $&icore_ua"

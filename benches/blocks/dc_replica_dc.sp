@@ -1,6 +1,7 @@
 dc_replica level against the main input level, and settling of ref
 .include ../../cells/dc_replica.spice
 .include ../../cells/gm_aux.spice
+.include ../../cells/tia_main.spice
 .option method=gear reltol=1e-4
 
 vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -18,14 +19,15 @@ XMFPC vbpc vbpc vdd vdd sg13_lv_pmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u p
 Vsettle settle 0 dc 0 pwl(0 0 1u {vdd} 1.35u {vdd} 1.36u 0)
 
 * MAIN INPUT LEVEL
-* NMOS of the main input size at the main input current
-Ilevel vdd level dc 350u pwl(0 0 1u 350u)
-XMFL level level 0 0 sg13_lv_nmos w=100u l=0.5u ng=10 ad=17p as=20.4p pd=111.2u ps=131.8u
+* tia_main on the same fixture, with its loop closed and the detector and output loads
+XMAIN level outn outn vdd 0 vbp vbpc vbnc settle tia_main
+Cdet level 0 10p
+Cout outn 0 1p
 
 * LOAD
 * gm_aux with its in half on the main level and sum held there
 Esum sum 0 level 0 1
-XLOAD level ref sum vdd 0 vbp vbpc vbnc settle gm_aux
+XLOAD level ref sum vdd 0 vbp settle gm_aux
 
 XDUT ref vdut 0 vbp vbpc vbnc settle dc_replica
 
@@ -41,7 +43,7 @@ echo "vmain_v = $&vmain_v"
 echo "dv_mv = $&dv_mv"
 echo "idd_ua = $&idd_ua"
 echo "vamp_v = $&vamp_v"
-print v(vbnc) v(vbpc) v(vbp) v(xdut.nd) v(xdut.pd)
+print v(vbnc) v(vbpc) v(vbp) v(xdut.pd) v(outn)
 
 * settling of ref after settle falls, against its operating point
 set vfinal = $&vref_v
