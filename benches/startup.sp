@@ -18,7 +18,7 @@ vgmn gmn 0 0
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-.option method=gear reltol=1e-4 itl1=500
+.option method=gear reltol=1e-4 itl1=500 itl4=100
 
 .control
 * bias references, every block's bias-fed branch, the tia_aux output branch, the servo's steered branches
@@ -52,7 +52,7 @@ set figure = 1
 * corners, so no operating point is used. A branch that still moves by 0.2% over the last ms gives no figure.
 let vfinal = @vdd[dc]
 alter @vdd[pwl] = [ 0 0 1e-6 $&vfinal ]
-tran 1n 5m 0 1u uic
+tran 0.1n 5m 0 0.25u uic
 set longplot = $curplot
 let nbranch = 0
 foreach b $branches
@@ -61,6 +61,7 @@ end
 let nbranch = nbranch + 2
 let finals = vector(nbranch)
 let drift = vector(nbranch)
+let longsettle = vector(nbranch)
 let last = length(time) - 1
 let k = 0
 foreach b $branches
@@ -68,15 +69,21 @@ foreach b $branches
   let finals[k] = current[last]
   meas tran earlier find @n.xdut.{$b}[ids] at=4m
   let drift[k] = abs(earlier/finals[k] - 1)
+  let late = time * (abs(current/finals[k] - 1) gt 0.02)
+  let longsettle[k] = vecmax(late)*1e6 - 1
   let k = k + 1
 end
 let finals[k] = i(vgmp)[last]
 meas tran earlier find i(vgmp) at=4m
 let drift[k] = abs(earlier/finals[k] - 1)
+let late = time * (abs(i(vgmp)/finals[k] - 1) gt 0.02)
+let longsettle[k] = vecmax(late)*1e6 - 1
 let k = k + 1
 let finals[k] = i(vgmn)[last]
 meas tran earlier find i(vgmn) at=4m
 let drift[k] = abs(earlier/finals[k] - 1)
+let late = time * (abs(i(vgmn)/finals[k] - 1) gt 0.02)
+let longsettle[k] = vecmax(late)*1e6 - 1
 let nodefinals = vector(20)
 let j = 0
 foreach n $slownodes
@@ -133,15 +140,29 @@ echo "case $skew: branch gm_aux return, last outside 2% at 1 us + $&settle_branc
 if settle_branch gt worst
   let worst = settle_branch
 end
-* A branch still outside 2% at the end of this run settles later, and the figure is at least 4 us.
+* A branch still outside 2% at the end of this run takes its time from the 5 ms run.
 let lastpoint = length(time) - 1
 let k = 0
 foreach b $branches
   let endcurrent = @n.xdut.{$b}[ids]
   let enderror = abs(endcurrent[lastpoint]/{$longplot}.finals[k] - 1)
   if enderror gt 0.02
-    echo "case $skew: branch $b still outside 2% at 5 us"
-    let worst = 4
+    let settle_branch = {$longplot}.longsettle[k]
+    echo "case $skew: branch $b still outside 2% at 5 us, last outside at 1 us + $&settle_branch us"
+    if settle_branch gt worst
+      let worst = settle_branch
+    end
+  end
+  let k = k + 1
+end
+foreach supply vgmp vgmn
+  let enderror = abs(i($supply)[lastpoint]/{$longplot}.finals[k] - 1)
+  if enderror gt 0.02
+    let settle_branch = {$longplot}.longsettle[k]
+    echo "case $skew: branch $supply still outside 2% at 5 us, last outside at 1 us + $&settle_branch us"
+    if settle_branch gt worst
+      let worst = settle_branch
+    end
   end
   let k = k + 1
 end

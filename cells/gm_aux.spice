@@ -43,11 +43,12 @@ XCI30 in gpi cap_cmim w=30u l=30u
 XRBI1 gr xrbi1 vss rhigh w=0.5u l=400u b=0
 XRBI2 xrbi1 gpi vss rhigh w=0.5u l=400u b=0
 
-* settle switch, transmission gate
-* Small, because its channel charge lands on gpi when settle falls. The PMOS well sits at gr, as with
+* gate switch, transmission gate, held closed for a while after settle falls
+* Both devices are near threshold at slow, where gr sits 0.55 V below vdd, so they are wide. A 2 and 4 um
+* pair left gpi 20 mV from gr at slow while closed. The PMOS well sits at gr, as with
 * the well at vdd the switch stayed near threshold at slow.
-XMSI gpi settle gr vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMSI2 gpi settleb gr gr sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMSI gpi hold gr vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.7p as=3.4p pd=10.68u ps=21.36u
+XMSI2 gpi holdb gr gr sg13_lv_pmos w=20u l=0.13u ng=2 ad=3.4p as=6.8p pd=21.36u ps=42.72u
 
 * REF HALF
 * the in half at a quarter, its drains at r, its PMOS gate the DC level of gpi
@@ -60,9 +61,9 @@ XMPR r gr vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10 ad=17p as=18.7p pd=103.4u ps=
 * and the pair sets the current of XMPG. gr stays a diode node, which no amplifier output could reach at fast.
 XMA1 ad r at vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=21.36u ps=42.72u   $ wide, so the tail keeps 0.2 V at slow
 XMA2 bd ref at vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=21.36u ps=42.72u
-XMAL1 ad ad vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMAL2 gr ad vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMAL3 bd bd vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ matches the drain of XMA2
+XMAL1 ad ad vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMAL2 gr ad vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMAL3 bd bd vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ matches the drain of XMA2
 XMPG gr gr vdd vdd sg13_lv_pmos w=2.6u l=0.5u ng=1 ad=0.88p as=0.88p pd=5.88u ps=5.88u   $ a 38th of XMPR, so the pair balances near r = ref
 * 8 uA tail
 XMAT at vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
@@ -70,21 +71,25 @@ XMAT at vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=1
 XCGR gr vdd cap_cmim w=52u l=52u
 
 * SETTLE BOOST
-* While settle is high gr also carries the 40 pF of gpi. Tail and diode grow together by 16,
-* so the balance and the level of gr stay as they are. Drains are switched, so the switch
-* resistance does not move the copied currents.
+* While settle is high gr also carries the 40 pF of gpi. Tail and diode grow together by 16, and
+* drains are switched, so the switch resistance does not move the copied currents. The balance
+* still shifts gr by 11 to 30 mV in boost, so gpi stays on gr until the regulator has settled
+* without it.
 XMAT2 atb vbp vdd vdd sg13_lv_pmos w=120u l=1u ng=15 ad=20.4p as=23.8p pd=124.1u ps=144.6u
-XMATS at settled atb vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=4.08p pd=17.36u ps=26.04u   $ wide, so the boosted tail keeps its headroom
+XMATS at settleb atb vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=4.08p pd=17.36u ps=26.04u   $ wide, so the boosted tail keeps its headroom
 XMPG2 grb gr vdd vdd sg13_lv_pmos w=39u l=0.5u ng=15 ad=5.72p as=6.63p pd=45.8u ps=52.5u
-XMPGS gr settled grb vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=4.08p pd=17.36u ps=26.04u
+XMPGS gr settleb grb vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=4.08p pd=17.36u ps=26.04u
 
 * local settle inverter
 XMIN settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIP settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* DELAYED SETTLE FOR THE BOOST
-* The boost ends some 100 ns after settle falls, so gpi is released while gr is still held.
-* The weak pull-up against the switch gates sets the delay.
-XMIND settled settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIPD settled settle vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ weak, sets the delay
+* GATE HOLD
+* hold falls some 0.6 to 1 us after settle, once gr has moved from its boosted level to its own.
+* The weak pull-up charging the MOS capacitor sets the delay.
+XMIND holdb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIPD holdb settle vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ weak, sets the delay
+XMCD vss holdb vss vss sg13_lv_nmos w=20u l=10u ng=2 as=5.1p ad=3.4p ps=31.0u pd=20.7u   $ about 2 pF of gate
+XMINH hold holdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIPH hold holdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends gm_aux

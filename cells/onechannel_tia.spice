@@ -13,7 +13,7 @@ xbias vdd vss vbp vbpc vbnc vbn settleout bias_cgm
 xmain in outn fbmain vdd vss vbp vbpc vbnc settle tia_main
 
 * AUXILIARY PATH
-xreplica ref vdd vss vbp vbpc vbnc settle dc_replica
+xreplica ref vdd vss vbp vbpc dc_replica
 xgm in ref sum vddgm vssgm vbp settle gm_aux
 xaux sum outp fbaux vdd vss vbp vbpc vbnc settle tia_aux
 

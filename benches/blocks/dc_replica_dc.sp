@@ -29,7 +29,7 @@ Cout outn 0 1p
 Esum sum 0 level 0 1
 XLOAD level ref sum vdd 0 vbp settle gm_aux
 
-XDUT ref vdut 0 vbp vbpc vbnc settle dc_replica
+XDUT ref vdut 0 vbp vbpc dc_replica
 
 .control
 op
@@ -37,12 +37,10 @@ let vref_v = v(ref)
 let vmain_v = v(level)
 let dv_mv = 1e3*(v(ref) - v(level))
 let idd_ua = 1e6*i(vmeas)
-let vamp_v = v(xdut.amp)
 echo "vref_v = $&vref_v"
 echo "vmain_v = $&vmain_v"
 echo "dv_mv = $&dv_mv"
 echo "idd_ua = $&idd_ua"
-echo "vamp_v = $&vamp_v"
 print v(vbnc) v(vbpc) v(vbp) v(xdut.pd) v(outn)
 
 * settling of ref after settle falls, against its operating point
