@@ -32,10 +32,10 @@ XMP6 vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=2
 XMPH helper helper vdd vdd sg13_lv_pmos w=320u l=1u ng=32 ad=54.4p as=56.1p pd=330.8u ps=352.4u
 XMNH helper helpgate degenh vss sg13_lv_nmos w=256u l=1u ng=128 ad=43.5p as=43.9p pd=299.5u ps=302.2u
 XRH degenh vss vss rppd w=32u l=39.5u b=0   $ a 32nd of XRP, equal squares and contacts
-XMNL vbp settle helper vss sg13_lv_nmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u   $ wide link, both gates weak at slow
-XMPL vbp settleb helper vdd sg13_lv_pmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u
-XMNG ncore settle helpgate vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ opens before XMNGD closes
-XMNGD helpgate settleb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNL vbp link helper vss sg13_lv_nmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u   $ wide link, both gates weak at slow
+XMPL vbp linkb helper vdd sg13_lv_pmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u
+XMNG ncore link helpgate vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ opens before XMNGD closes
+XMNGD helpgate linkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * NMOS CASCODE GATE
 XMP7 vbnc pcore vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
@@ -152,6 +152,15 @@ XMNI3 settle delay2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=
 XMPI3 settle delay2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMNI4 settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ rises after settle falls
 XMPI4 settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* HELPER LINK HOLD
+* The link opens about 0.1 us after settle falls. Opening it with the gate switches dipped vbp by
+* 10 mV at slow just as the gates were released, and left them 1.5 to 2.3 mV low.
+XMNLD linkb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPLD linkb settle vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ weak, sets the delay
+XMCL vss linkb vss vss sg13_lv_nmos w=4u l=5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ about 0.2 pF of gate
+XMNLI link linkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPLI link linkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * WIRE LOADS
 CW_ncore ncore vss 3f   $ estimated wire load
