@@ -28,14 +28,15 @@ set branches = ( xbias.xmp3.nsg13_lv_pmos xbias.xmp5.nsg13_lv_pmos xbias.xmp6.ns
 set slownodes = ( xdut.xmain.gp xdut.xgm.gpi xdut.xgm.gr xdut.xaux.pg xdut.ref xdut.xservo.vbnl xdut.xservo.vrefl xdut.xservo.prefl xdut.xservo.nrefl xdut.xservo.vint xdut.vbnc xdut.vbpc xdut.vbp )
 
 * CASES
-* Matched first, then the threshold of the replica's input NMOS moved by plus and minus 2.8 mV, which
-* asks the servo for plus and minus 41 uA, three sigma of its steered current in the offset run.
+* Matched first, then the threshold of the replica's input NMOS moved by plus and minus 6.7 mV, which
+* asks the servo for about plus and minus 60 uA, three sigma of its steered current in the offset run
+* at typ (sigma 20 uA over 30 samples).
 * gm_aux is simulated from its layout, whose devices carry no schematic names, so the skew sits in
 * dc_replica, where it moves ref and asks gm_aux for the same current. Each case runs from a reset,
 * which drops the saves.
 set overall = 0
 set skewfigure = 1
-foreach skew 0 0.0028 -0.0028
+foreach skew 0 0.0067 -0.0067
 reset
 save v(vdd) i(vdd) i(vgmp) i(vgmn) v(settle)
 foreach b $branches
