@@ -109,7 +109,10 @@ XMSW tsw settle vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * All to vdd, the fast mode had to slew it 0.3 V and at slow left outp 170 mV off when settle fell.
 * 8.6 kOhm in series puts a zero near 1.5 MHz, which the fast mode needs for its phase margin.
 * A slower fast pair had the margin but could not slew the capacitor before settle fell.
+* The switch shorts it once settle falls, as its noise reached the steering gate and gave 17% of the output noise power.
 XRZ vint vcap vss rppd w=1u l=33u b=0
+XMZN vint settleb vcap vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMZP vint settle vcap vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XCI1 vdd vcap cap_cmim w=30u l=30u
 XCI2 vdd vcap cap_cmim w=30u l=30u
 XCI3 vdd vcap cap_cmim w=30u l=30u

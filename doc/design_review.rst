@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below has its failing case, its severity, the fix that the plan or the circuit took, and the test or run that covers it. Figures come from the schematic, from the whole ``signoff run signoff/tia.toml`` of 24 December 2026 on commit 0ce2757, unless a row names another run. Runs marked outside CI are not part of CI and used the same circuits.
+The plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below has its failing case, its severity, the fix that the plan or the circuit took, and the test or run that covers it. Figures in the first two tables come from the schematic, from the whole ``signoff run signoff/tia.toml`` of 24 December 2026 on commit 0ce2757, unless a row names another run, and describe the first circuit. The review of that circuit, in the third table, changed gm_aux, dc_replica, tia_main, the servo and the end of ``settle``. Its figures come from the whole run of 24 December 2026 on commit 43ef21a, with gm_aux extracted from its layout and the other blocks as schematics, unless a row names another run. Runs marked outside CI are not part of CI and used the same circuits.
 
 Findings of the first review
 ----------------------------
@@ -73,3 +73,62 @@ Cases of the second review
      - high
      - Own row ``startup_skew``: the startup bench with the in-half NMOS threshold of gm_aux moved by plus and minus 20 mV, which asks the servo for about 130 uA.
      - 397 us at typ, 182 us at slow and 163 us at fast. With -20 mV the dump branch ends at 26 uA, near the edge of the servo's range, and it settles last. Open, listed.
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and result
+   * - D1
+     - Start-up missed 2 us by 4 to 34 times, because every slow node was released a few mV from its final level.
+     - high
+     - The start-up testbench prints a release budget. Three attempts changed the sequence and the circuit at the causes it showed: settle falls once ``vbp`` has settled, dc_replica has no slow filter, gm_aux holds its gate on ``gr`` until the regulator has left its boost, and the ``vbp`` helper opens after the gates.
+     - Rows ``startup`` and ``startup_skew``: 2.24, 184 and 36 us at typ, slow and fast, and 2.73, 365 and 59 us skewed. Open and listed. Each attempt, its figures and the analysis of what remains are in Design failures, section Start-up.
+   * - D2
+     - tia_main's gain fell to about 16 at fast, with both NMOS devices in triode.
+     - high
+     - NMOS cascode dropped, XMN1 at l=0.6u, a 19.6 kOhm divider and 1.5 pF on the output. The capacitor departs from the fix of R1, because the main amplifier's noise from 10 to 100 MHz held the SNR at fast to 190.
+     - ``benches/blocks/tia_main_gain.sp`` outside CI: mid-band gain 29.1, 28.9 and 28.6 at typ, slow and fast and 27.6 to 29.5 at the four crossings, with every device at least 60 mV from triode. Row ``pm_main``: 72.0, 68.5 and 75.4 deg. Pulse: main peak 54 to 63 mV at every corner.
+   * - D3
+     - Noise that carries no signal took a third of the total: the gm_aux ref half and its mirrors 23% and the servo's level shifter 8.7% of 0.535 mV at typ.
+     - medium
+     - The ref half no longer reaches ``sum``. It sets the in half's PMOS bias through the 2.2 MOhm and 40 pF gate feed, which filters it. The level shifter runs at 160 uA instead of 40.
+     - ``make noise CORNER=typ BRANCH=full`` before, on commit b6bd9ee: 0.535 mV, with XMPR 6.5%, XMNM 4.3%, XMND 3.9%, XMPM 3.4%, XMNR 2.8%, XMPD 2.2%, XMF 4.4% and XMFB 4.3%. After: see the noise row of Crossings and corners. Row ``snr``: 279, 316 and 235 at typ, slow and fast, against 232, 261 and 218 before. The aim of 240 at fast is missed by 2%.
+   * - D4
+     - A plain operating point of the whole circuit fails at slow.
+     - medium
+     - Waits for the model of noise and errors.
+     - Listed in the pending list as ``review_d4``.
+   * - D5
+     - ``make pulse CORNER=fast`` ended in an error on a circuit that meets its rows.
+     - low
+     - The target keeps signoff's verdict in a log and prints the figures through ``tools/pulse_report.py``, which fails on a failed simulation or a missing figure.
+     - ``tests/test_make.py`` runs ``make pulse CORNER=fast`` and expects exit 0 and every figure. ``tests/test_pulse_report.py`` covers a known answer, a missing figure, an aborted run, a garbled number and a missing log.
+   * - D6
+     - gm_aux's systematic output current was +78 uA at slow and -62 uA at fast, because the ref half's drains did not sit at the level of ``sum``.
+     - high
+     - A quarter-size ref half whose drains a regulator holds at the level of ``ref``, within a few mV of ``sum``. Regulating on ``sum`` itself latched at start-up.
+     - ``gm_aux_gm`` on the extracted gm_aux in ``signoff run signoff/gm_aux.toml``: see Crossings and corners for the DC output current. Offset runs with 30 samples at typ, slow and fast, outside CI, in Crossings and corners.
+   * - D7
+     - The drawn core would carry 54,000 um^2 of MIM.
+     - low
+     - The 40 pF decoupling of the ref half's gate is gone, and the regulator needs 4 pF.
+     - Drawn gm_aux: 315.1 by 167.4 um, 52,746 um^2, of which 29,704 um^2 is MIM (``make layout``).
+   * - D8
+     - ``settle`` never ended at hot, low supply on a 2 sigma part, which left the channel dead.
+     - high
+     - The supply detector compares a resistor ratio of ``vdd`` with a Vsg, on matched pairs of 25 um^2, with hysteresis, and a timeout ends ``settle`` in any case.
+     - Own row ``settle_ends`` (``bias_skew``, both detector pairs at plus and minus 3 sigma, 1.08 V and 70 C): 1.75, 1.87 and 1.61 us at typ, slow and fast. Outside CI on commit 43ef21a, 30 mismatch samples: ``settle`` falls between 1.500 and 1.548 us at ss, res and cap bcs, 1.08 V and 70 C, and between 1.567 and 1.622 us at ff, res and cap bcs, 1.08 V and 70 C. With the detector disabled the timeout ended ``settle`` at 2.15 to 2.82 us (before the timer went to 3.6 pF).
+   * - D9
+     - The skewed start-up row tested a part that does not occur, 20 mV on one device of gm_aux.
+     - medium
+     - The skew sits on the replica's input NMOS, because the extracted gm_aux has no schematic device names, and is sized at 6.7 mV, which asks the servo for 60 uA, three sigma of its steered current.
+     - Offset run at typ (30 samples, commit 9c5c6db): steered current sigma 20 uA. Row ``startup_skew`` as in D1. The 130 uA case, outside CI, in Crossings and corners.
+

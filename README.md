@@ -15,25 +15,30 @@ The main path is a shunt-feedback TIA whose output `outn` falls with the pulse. 
  bias_cgm: vbp vbpc vbnc vbn settle, to every block
 ```
 
+gm_aux departs from the plan in its ref half. A quarter-size copy of the in half sits on `ref`, and a small regulator holds its drains at the level of `ref` by setting the gate `gr` of its PMOS. `gr` is also the DC level of the in half's PMOS gate, through a 2.2 MOhm feed that filters it, so the ref half sets the in half's bias and never reaches `sum`. dc_replica is a diode-connected copy of tia_main at one fifth, and tia_main has a PMOS cascode only, with 1.5 pF on its output. bias_cgm ends `settle` by a supply detector with hysteresis and a timeout, about 0.8 us after the end of the supply ramp.
+
 ## Results
 
-Figures from the schematic, as no block is drawn yet, from the whole `signoff run signoff/tia.toml` of 24 December 2026 on commit 0ce2757. A row marked open stands in `signoff/pending` with its reason.
+Figures from the whole `signoff run signoff/tia.toml` of 24 December 2026 on commit 43ef21a, with gm_aux extracted from its drawn layout and the other blocks as schematics with estimated wire loads. A row marked open stands in `signoff/pending` with its reason.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
-| Peak differential output (mV) | at least 110 | 124.2 | 124.3 | 125.7 | met |
-| Peaking time (ns) | at most 40 | 34.1 | 35.1 | 34.9 | met |
-| SNR | at least 200 | 232 | 261 | 218 | met |
-| Phase margin, main loop (deg) | at least 55 | 88.4 | 88.6 | 94.2 | met |
-| Phase margin, auxiliary loop (deg) | at least 55 | 97.2 | 96.7 | 98.1 | met |
-| Phase margin, servo, normal mode (deg) | at least 55 | 84.5 | 85.9 | 83.2 | met |
-| Phase margin, servo, fast mode (deg), own row | at least 55 | 62.9 | 70.7 | 56.4 | met |
-| Start-up, last branch within 2% (us after the ramp) | at most 2 | 8.9 | 49.8 | 68.4 | open |
-| Start-up with gm_aux skewed by 3 sigma (us), own row | at most 2 | 397 | 182 | 163 | open |
-| Offset, mean plus 3 sigma of 30 samples (mV) | within 50 | -12.8 | | | met |
-| Supply current (mA) | at most 4.5 | 3.69 | | | met |
-| SNR of the whole circuit over the main path alone (stretch) | at least 1.6 | 1.04 | | | missed |
+| Peak differential output (mV) | at least 110 | 150.9 | 153.0 | 144.4 | met |
+| Peaking time (ns) | at most 40 | 34.5 | 36.1 | 33.3 | met |
+| SNR | at least 200 | 279 | 316 | 235 | met |
+| Phase margin, main loop (deg) | at least 55 | 72.0 | 68.5 | 75.4 | met |
+| Phase margin, auxiliary loop (deg) | at least 55 | 93.3 | 92.7 | 94.4 | met |
+| Phase margin, servo, normal mode (deg) | at least 55 | 90.2 | 90.3 | 89.7 | met |
+| Phase margin, servo, fast mode (deg), own row | at least 55 | 97.4 | 113.7 | 83.6 | met |
+| settle ends at 1.08 V and 70 C, detector pairs at 3 sigma (us), own row | 1 to 2.5 | 1.75 | 1.87 | 1.61 | met |
+| Start-up, last branch within 2% (us after the ramp) | at most 2 | 2.24 | 184 | 36 | open |
+| Start-up with the replica skewed by 3 sigma of the steered current (us), own row | at most 2 | 2.73 | 365 | 59 | open |
+| Offset, mean plus and minus 3 sigma of 30 samples (mV) | within 50 | -5.7 to 3.8 | | | met |
+| Supply current (mA) | at most 4.5 | 2.50 | | | met |
+| SNR of the whole circuit over the main path alone (stretch) | at least 1.6 | 0.92 | | | missed |
 | Model against transistors, total noise (%) | at most 20 | | | | not built |
+
+gm_aux alone, `signoff run signoff/gm_aux.toml` on the same commit, ends SIGNOFF PASS: zero DRC errors, an LVS match, its transconductance row met at every corner on the extracted netlist, and both planted faults caught.
 
 ## Set-up
 
@@ -52,11 +57,14 @@ On a clean clone with an empty HOME, `bash .ci/run` took 87 s on 24 December 202
 
 | Target | What it does |
 |---|---|
-| `make pulse CORNER=typ\|slow\|fast` | transient with the detector model, prints the peak, the peaking time and the balance of the two outputs |
+| `make pulse CORNER=typ\|slow\|fast` | transient with the detector model, prints the peak, the peaking time and the balance of the two outputs; fails only when the simulation fails or a figure is missing |
 | `make noise CORNER=... BRANCH=full\|main\|aux` | ngspice `.noise` from 1 kHz to 1 GHz at `outp - outn`, `outn` or `outp`, with the largest contributors by device and by block |
-| `make unit` | unit tests of the project's own measurement code |
-| `make signoff` | `signoff run signoff/tia.toml` |
-| `make test` | `make unit`, then `make signoff`; this is what CI runs |
+| `make layout` | draws gm_aux with `layout/gm_aux.py` into `build/gds/gm_aux.gds` |
+| `make extract` | `signoff extract` on gm_aux (Magic and netgen), then the pulse testbench with the extracted gm_aux in place |
+| `make rules` | measures LU.b and the wide-line spacing rules on the drawn gm_aux with `tools/layout_rules.py` |
+| `make unit` | unit tests of the project's own measurement and rule code |
+| `make signoff` | draws gm_aux, then `signoff run` on `signoff/gm_aux.toml` and `signoff/tia.toml` |
+| `make test` | `make unit`, `make rules`, then `make signoff`; this is what CI runs |
 | `make lock` | copies the locked limits from `../shared/lock` |
 
 A wrong `CORNER` or `BRANCH` stops with the list of valid values.
@@ -66,11 +74,13 @@ A wrong `CORNER` or `BRANCH` stops with the list of valid values.
 | Path | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, and the top cell `onechannel_tia` |
+| `layout/` | the klayout.db script that draws gm_aux from its netlist, and the script of its picture |
 | `benches/` | one ngspice testbench a locked row, and `make` benches |
 | `benches/blocks/` | block testbenches with their own bias fixtures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tools/` | the noise report behind `make noise` |
-| `doc/` | design review table and design failures |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tools/` | the noise and pulse reports behind `make noise` and `make pulse`, and the own rule script |
+| `tests/` | unit tests, their cases, and the planted faults in `tests/faults/` |
+| `doc/` | design review table, design failures, the crossings and the picture of the gm_aux layout |
 
 ## Ports
 

@@ -48,11 +48,10 @@ Each entry is a failure that a simulation showed while the first cut was built, 
 - Cause: the gate feed of ten long PMOS with their gates at `vss` loses about 1 nA a device through its own gate oxide, more than the input PMOS gate current that it was chosen for.
 - Fix: an rhigh feed, now two segments of 1.1 MOhm with 40 pF of coupling at each gate.
 
-### Branch currents drift for milliseconds after settle (open)
+### Branch currents drift for milliseconds after settle
 - Seen: against their final values, the gm_aux branches ended 5 to 7%, the tia_aux output branch 4.7% and the servo's steered branches by 50 uA away 4 us after the ramp, and the last branch reached 2% after 250 us at typ and 2.3 ms at slow.
 - Cause: the gate current of each AC-coupled PMOS flows through its feed resistance, so the final gate level differs from `vbp`, to which `settle` sets it. At slow the PMOS switches also left the gates 17 mV low, `vbp` was still rising when `settle` fell, and the servo references behind their filters lagged by 11 to 14 mV.
-- Fix so far: feeds of 2.2 MOhm instead of 8.7, PMOS switches with their wells at `vbp`, a 32x `vbp` helper, a 2 pF settle timer, 20 uA servo references with wider filter switches, the gm_aux ref-half gate decoupled to `vdd`, and an rhigh replica filter. The last branch now settles after 8.9 us at typ, 49.8 us at slow and 68.4 us at fast.
-- Open: the last 2 to 5% of the PMOS branches and of the servo's steered branches.
+- Fix: feeds of 2.2 MOhm instead of 8.7, PMOS switches with their wells at `vbp`, a 32x `vbp` helper, a 2 pF settle timer, 20 uA servo references with wider filter switches, and an rhigh replica filter. The last branch then settled after 8.9 us at typ, 49.8 us at slow and 68.4 us at fast. The three recorded attempts below continue from there.
 
 ### gm_aux ref-half gate coupled to a high-impedance node
 - Seen: the gm_aux ref-half feed gave a tenth of the output noise power at typ, and the ref branches drifted after settle.
@@ -98,9 +97,105 @@ Each entry is a failure that a simulation showed while the first cut was built, 
 - Fix: three resistor segments instead of four, a trip near Vgs + 0.47 V. Newton with gmin stepping then converged at the three corners on the top cell with 500 iterations a step, though the row benches still fall back to a transient at some corners. At ff, 70 C and 1.08 V it now trips at 1.00 V, only 80 mV below the supply.
 
 ### gm_aux output current at slow and fast
-- Seen: the DC current out of `sum` is -1 uA at typ, +80 uA at slow and -108 uA at fast.
-- Cause: the ref NMOS drain follows `vdd` through the PMOS diode, while the in half's drain sits at `sum`.
-- Fix: none yet. The servo corrects up to 180 uA of either sign, so this uses part of its range.
+- Seen: the DC current out of `sum` was -1 uA at typ, +80 uA at slow and -108 uA at fast.
+- Cause: the ref NMOS drain followed `vdd` through the PMOS diode, while the in half's drain sits at `sum`. The NMOS of this length loses 0.5 uA of drain current per mV of drain voltage.
+- Fix: the ref half became a quarter-size copy of the in half whose drains a regulator holds at the level of `ref`. It sets the in half's PMOS bias instead of being mirrored into `sum`. The DC current is now 4 to 15 uA at every corner and crossing.
+
+### tia_main gain of 13 to 21
+- Seen: the main loop gain at 100 kHz was 22.3 at typ, 20.5 at slow and 13.3 at fast.
+- Cause: two NMOS devices do not both saturate under an output at 0.31 to 0.40 V, so XMN1 and its cascode sat in triode.
+- Fix: the NMOS cascode was dropped. XMN1 alone then gave a gain of 15.5, because its own output conductance (0.23 mS) sat in parallel with the 3.5 kOhm divider. XMN1 went to l=0.6u in 9 um fingers and the divider to 19.6 kOhm, for a gain of 27.6 to 29.5 at every corner and crossing. A 70u/0.7u device raised `in` by 30 mV and 80u/0.6u by 12 mV, so 90u/0.6u keeps `in` within 5 mV of its old level.
+
+### Finger width moved the replica's level
+- Seen: 8 against 10 um fingers moved Vgs by 5 mV, and 30 against 10 um PMOS fingers moved it by 150 mV.
+- Fix: dc_replica's NMOS has the 9 um fingers of tia_main.
+
+### tia_main's PMOS near triode at slow
+- Seen: XMP1 sat 0.3 to 10 mV from triode at slow and at ss with res bcs, 1.08 V and 70 C.
+- Cause: the cascode XMP2 took too much Vsg. A 30 um cascode gave -113 mV of margin and 320 um in 20 um fingers 22 mV.
+- Fix: XMP2 is 320 um in 10 um fingers, for a margin of 60 mV.
+
+### SNR of 190 at fast once the main gain was 29
+- Cause: the main amplifier's noise from 10 to 100 MHz grows with its gain over its output capacitance.
+- Fix: 1.5 pF on `out`, which costs 10 to 14 deg of main loop margin. 2 pF left 64.5 deg and 36.7 ns of peaking at slow.
+
+### Supply detector pair without a load of its own
+- Seen: a divided supply read by one PMOS into a resistor left XMD1 doing nothing, so there was no matched pair.
+- Fix: the XMNL1 and XMNL2 mirror makes the current of XMD1 the load of XMD2.
+
+### Detector trip late on the ramp
+- Seen: the trip came 0.23 V late at typ (0.96 against 0.73 V) on the 1 us ramp.
+- Cause: the divider tap lagged the supply through the gate capacitance of XMD2.
+- Fix: 0.12 pF from the tap to `vss`. A pull-down resistor on `detect` raised the trip by 70 to 100 mV and was removed, since XMNL2 already holds `detect` low below the trip.
+
+### settle never rose on a 50 us ramp
+- Cause: the timer RC ran from `vdd` with a reset too weak at low supply, and a timeout read by a PMOS threshold fired as soon as the core conducted.
+- Fix: the timer RC runs from `armed`, and the timeout is an RC from `coreon` read by an inverter. A timeout charged from the core current spread from 1.54 to 2.81 us and came within 0.15 us of the detector path, so it is an rppd and MIM RC.
+
+### gm_aux drain regulator latched on sum
+- Seen: with the regulator comparing `r` with `sum`, the whole circuit at typ settled with `outp` at 0.02 V and gm_aux sourcing 400 uA.
+- Cause: once tia_aux's output rails, `sum` rises, the regulator raises `r`, the PMOS gates fall and gm_aux sources still more.
+- Fix: the regulator compares `r` with `ref`, which sits within a few mV of `sum` and has no path back from it.
+
+### Regulator output out of range at fast
+- Seen: with a PMOS pair driving `gr` directly, `r` sat 88 mV above `sum` at ff, 1.32 V and 0 C.
+- Cause: `gr` must reach 0.87 V at fast, above the pair's common source.
+- Fix: `gr` is a diode node (XMPG) whose current the pair sets through an NMOS mirror, and XMPR mirrors it at 38 to 1.
+
+### gpi charged too slowly through gr
+- Seen: `outp` railed at typ and fast, with `gpi` 43 mV below `gr` after settle fell.
+- Cause: while settle is high `gr` carries the 40 pF of `gpi`, and the 4 uA diode and 8 uA tail slewed it at 0.1 to 0.2 V/us.
+- Fix: tail and diode grow by 16 while settle is high.
+
+### Servo fast mode at 20 deg
+- Seen: with the new gm_aux the fast-mode crossover moved from 2.2 to 4 MHz at typ and the margin fell to 20 deg.
+- Cause: the old design had `gpi` on `vbp` during settle, whose coupling to tia_aux's gate had damped this loop. A fast pair of a quarter of the current gave 65 to 98 deg but could not slew the integrator before settle fell, which left `vint` 60 to 190 mV off.
+- Fix: 8.6 kOhm in series with the integrator capacitor, a zero near 1.5 MHz, with the fast pair back at 4 uA. The fast-mode margin is 64 to 99 deg.
+
+### Boosted regulator left gr 11 to 30 mV off
+- Seen: `gpi` captured `gr` 11 mV above its final level at typ and 30 mV at fast.
+- Cause: in boost the 2 um mirror of the regulator carried 64 uA and left its range, and the 4 um drain switches dropped 0.1 V. Ending the boost at the edge where `gpi` is released added a transient.
+- Fix: an 8 um mirror, 16 um drain switches, and `gpi` held on `gr` for 0.6 to 1 us after settle falls, by a weak pull-up and 2 pF of gate. `gr` now moves 1 to 5 mV at the end of the boost, and `gpi` is released within 0.3 mV of it.
+
+### gpi switch too weak at slow
+- Seen: a 2 and 4 um transmission gate left `gpi` 20 mV from `gr` at slow while closed.
+- Cause: `gr` sits 0.55 V below a 1.08 V supply, where both devices are near threshold.
+- Fix: 10 and 20 um devices.
+
+### Replica filter released ref off
+- Seen: `ref` was 2 to 7 mV from its final level when settle fell, and it took `gr` and the PMOS current of gm_aux with it for tens of us.
+- Cause: the 11 MOhm filter behind the replica settles in 40 us, and the replica's gain left its input several mV from the diode-connected level.
+- Fix: dc_replica is diode-connected, with no filter. Its noise now reaches only the gr network of gm_aux, which the 2.2 MOhm feed filters.
+
+### vbp stepped when the helper was released
+- Seen: at slow the gate of tia_main was released 1.5 to 2.3 mV low.
+- Cause: opening the helper link at the same edge as the gate switches dipped `vbp` by 10 mV, and the 32x copy differs from `vbp` by 1 mV at slow.
+- Fix so far: the link opens 0.1 us after settle falls. The 1 mV step of the copy remains (start-up attempt 3).
+
+## Start-up
+
+The start-up testbench prints a release budget: each slow node's error 0.1 us after settle falls and at 3 us, against its value at 5 ms. Each attempt below is a whole `startup` run at typ, slow and fast, on the extracted gm_aux.
+
+### Attempt 1, cells of commit 3de8ac6
+- Change: the gm_aux ref half without megohm networks, settle 0.5 us later (timer capacitor 3.6 pF) so that `vbp` has settled, and the servo's fast-mode zero.
+- Result: startup 357 us at typ, 475 at slow and 265 at fast. With the replica skewed by 2.8 mV, 376, 781 and 277 us.
+- Budget: `vbp` 0.07 mV off at release, but `gpi` 11 to 30 mV, `ref` 2 to 7 mV and `vint` 47 to 190 mV off.
+
+### Attempt 2, commit 18e3307
+- Change: dc_replica diode-connected, `gpi` held on `gr` after settle falls, a stronger `gpi` switch and a regulator mirror that stays in range in boost.
+- Result: startup 2.13 us at typ, 185 at slow and 65.5 at fast.
+- Budget: `ref` and `gr` within 0.4 mV at release. Left: `gp` of tia_main 1.7 mV low at slow, `pg` of tia_aux 2 mV off at 3 us at slow, `vint` 19 mV off at 3 us at slow, and `gpi` drifting 1.4 mV after release at fast.
+
+### Attempt 3, commit 9c5c6db
+- Change: the `vbp` helper link opens 0.1 us after settle falls.
+- Result: startup 2.24 us at typ, 184 at slow and 36 at fast. With the replica skewed by 2.8 mV (25 uA), 2.41, 215 and 45 us.
+- Budget: the slow corner keeps `gp` 1.7 mV low, because the helper copy sits 1 mV from `vbp` there, and `pg` and `vint` as in attempt 2. At fast the servo's branches leave 2% last, at 36 us, behind the 1 mV drift of `gpi`.
+
+### Analysis, open
+- Slow: `gp` of tia_main is released 1.7 mV low and relaxes through 2.2 MOhm and 20 pF (44 us), which holds tia_main's branches outside 2% until 36 us. `pg` of tia_aux follows `sum` while the servo finishes in normal mode, and relaxes with the same 44 us. The servo's normal mode crosses at 110 kHz at slow, a time constant of 1.5 us, so `vint` is still 18 mV off at 3 us.
+- Fast: the gate current of XMPI at 70 C drops about 1 mV across its 2.2 MOhm feed, so `gpi` drifts by that much over 88 us, and the servo carries it on branches where 2% is 4 to 6 uA.
+- Typ misses by 0.24 us, on the servo's steered branches.
+- Why the next fix does not fit here: the leakage drop needs a release node that carries the same drop (a replica gate with matched leakage per area behind a matched resistance), the helper needs a copy trimmed to 0.1 mV or a hold loop on `vbp`, and a faster normal-mode servo costs droop on the 31 ns pulse. Each is a new circuit with its own review, so the rows startup and startup_skew stay open with the figures above.
 
 ## Testbenches
 
@@ -145,3 +240,17 @@ Each entry is a failure that a simulation showed while the first cut was built, 
 ### Offset of two nodes in meas
 - Seen: `meas ... avg v(outp,outn)` is not a vector in a transient plot.
 - Fix: the difference is a `let` vector first.
+
+### Probes of a drawn block
+- Seen: the gm_aux bench gave no value on the extracted gm_aux.
+- Cause: its `@n.xdut.<device>[ids]` probes name schematic devices, which the extracted netlist renumbers.
+- Fix: the bench reads node voltages only. The start-up bench takes gm_aux's current at its own supply ports.
+
+### Layout script failures passed as success
+- Seen: `make layout` exited 0 and left the old GDS when the script stopped on a capacitor that its trunks missed.
+- Cause: `klayout -zz` ends with status 0 after `sys.exit` or an exception in the script.
+- Fix: the script leaves with `os._exit(1)` and a message, and the target deletes the GDS first and fails if no new one was written.
+
+### Long start-up transient stopped at node in
+- Seen: the 5 ms run stopped on too small a timestep at node `in` near the fall of settle, on the extracted gm_aux, and so did one offset sample at slow.
+- Fix: supply points every 10 ns from 1.4 to 2.9 us, which hold the steps short there, and steps of at most 0.25 us in the long run.
