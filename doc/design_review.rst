@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below has its failing case, its severity, the fix that the plan or the circuit took, and the test or run that covers it. Figures in the first two tables come from the schematic, from the whole ``signoff run signoff/tia.toml`` of 24 December 2026 on commit 0ce2757, unless a row names another run, and describe the first circuit. The review of that circuit, in the third table, changed gm_aux, dc_replica, tia_main, the servo and the end of ``settle``. Its figures come from the whole run of 24 December 2026 on commit 43ef21a, with gm_aux extracted from its layout and the other blocks as schematics, unless a row names another run. Runs marked outside CI are not part of CI and used the same circuits.
+The plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below has its failing case, its severity, the fix that the plan or the circuit took, and the test or run that covers it. Figures in the first two tables come from the schematic, from the whole ``signoff run signoff/tia.toml`` of 24 December 2026 on commit 0ce2757, unless a row names another run, and describe the first circuit. The review of that circuit, in the third table, changed gm_aux, dc_replica, tia_main, the servo and the end of ``settle``. Its figures come from the whole run of 24 December 2026 on commit d071a41, with gm_aux extracted from its layout and the other blocks as schematics, unless a row names another run. Runs marked outside CI are not part of CI and used the same circuits.
 
 Findings of the first review
 ----------------------------
@@ -90,17 +90,17 @@ Findings of the review of the first circuit
      - Start-up missed 2 us by 4 to 34 times, because every slow node was released a few mV from its final level.
      - high
      - The start-up testbench prints a release budget. Three attempts changed the sequence and the circuit at the causes it showed: settle falls once ``vbp`` has settled, dc_replica has no slow filter, gm_aux holds its gate on ``gr`` until the regulator has left its boost, and the ``vbp`` helper opens after the gates.
-     - Rows ``startup`` and ``startup_skew``: 2.24, 184 and 36 us at typ, slow and fast, and 2.73, 365 and 59 us skewed. Open and listed. Each attempt, its figures and the analysis of what remains are in Design failures, section Start-up.
+     - Rows ``startup`` and ``startup_skew`` on commit d071a41: 2.22, 185 and 36 us at typ, slow and fast, and 2.69, 365 and 59 us skewed. Open and listed. Each attempt, its figures and the analysis of what remains are in Design failures, section Start-up.
    * - D2
      - tia_main's gain fell to about 16 at fast, with both NMOS devices in triode.
      - high
      - NMOS cascode dropped, XMN1 at l=0.6u, a 19.6 kOhm divider and 1.5 pF on the output. The capacitor departs from the fix of R1, because the main amplifier's noise from 10 to 100 MHz held the SNR at fast to 190.
-     - ``benches/blocks/tia_main_gain.sp`` outside CI: mid-band gain 29.1, 28.9 and 28.6 at typ, slow and fast and 27.6 to 29.5 at the four crossings, with every device at least 60 mV from triode. Row ``pm_main``: 72.0, 68.5 and 75.4 deg. Pulse: main peak 54 to 63 mV at every corner.
+     - ``benches/blocks/tia_main_gain.sp`` outside CI, on the tia_main of commit 43ef21a: mid-band gain 29.1, 28.9 and 28.6 at typ, slow and fast and 27.6 to 29.5 at the four crossings, with every device at least 60 mV from triode. Row ``pm_main``: 72.3, 68.8 and 75.8 deg. Pulse at the crossings: main peak 58.9 to 63.5 mV.
    * - D3
      - Noise that carries no signal took a third of the total: the gm_aux ref half and its mirrors 23% and the servo's level shifter 8.7% of 0.535 mV at typ.
      - medium
      - The ref half no longer reaches ``sum``. It sets the in half's PMOS bias through the 2.2 MOhm and 40 pF gate feed, which filters it. The level shifter runs at 160 uA instead of 40.
-     - ``make noise CORNER=typ BRANCH=full`` before, on commit b6bd9ee: 0.535 mV, with XMPR 6.5%, XMNM 4.3%, XMND 3.9%, XMPM 3.4%, XMNR 2.8%, XMPD 2.2%, XMF 4.4% and XMFB 4.3%. After: see the noise row of Crossings and corners. Row ``snr``: 279, 316 and 235 at typ, slow and fast, against 232, 261 and 218 before. The aim of 240 at fast is missed by 2%.
+     - ``make noise CORNER=typ BRANCH=full`` before, on commit b6bd9ee: 0.535 mV, with XMPR 6.5%, XMNM 4.3%, XMND 3.9%, XMPM 3.4%, XMNR 2.8%, XMPD 2.2%, XMF 4.4% and XMFB 4.3%. After, on commit d071a41: 0.495 mV, no ref-half device among the contributors, and XMF and XMFB each under 2.4%. The servo's new zero resistor gave 16.5% until d071a41 shorted it in normal mode. The lists are in Crossings and corners. Row ``snr`` on d071a41: 303, 334 and 261 at typ, slow and fast, against 232, 261 and 218 before, so the aim of 240 at fast holds with 30% over the limit.
    * - D4
      - A plain operating point of the whole circuit fails at slow.
      - medium
@@ -115,7 +115,7 @@ Findings of the review of the first circuit
      - gm_aux's systematic output current was +78 uA at slow and -62 uA at fast, because the ref half's drains did not sit at the level of ``sum``.
      - high
      - A quarter-size ref half whose drains a regulator holds at the level of ``ref``, within a few mV of ``sum``. Regulating on ``sum`` itself latched at start-up.
-     - ``gm_aux_gm`` on the extracted gm_aux in ``signoff run signoff/gm_aux.toml``: see Crossings and corners for the DC output current. Offset runs with 30 samples at typ, slow and fast, outside CI, in Crossings and corners.
+     - ``gm_aux_gm`` on the extracted gm_aux in ``signoff run signoff/gm_aux.toml`` (commit d071a41): DC output current 3.6, 10.9 and -3.1 uA at typ, slow and fast, and 4.4 to 10.4 uA at the four crossings (schematic). In the whole circuit the servo's correction, its steered branch less its sink, is +3.7, +14.4 and -14.3 uA at typ, slow and fast (``startup`` at 5 ms). Offset runs with 30 samples at slow and fast, outside CI: the least steered branch is 71.8 uA at slow and 136.3 uA at fast, so no sample reaches a rail (Crossings and corners).
    * - D7
      - The drawn core would carry 54,000 um^2 of MIM.
      - low
@@ -130,5 +130,5 @@ Findings of the review of the first circuit
      - The skewed start-up row tested a part that does not occur, 20 mV on one device of gm_aux.
      - medium
      - The skew sits on the replica's input NMOS, because the extracted gm_aux has no schematic device names, and is sized at 6.7 mV, which asks the servo for 60 uA, three sigma of its steered current.
-     - Offset run at typ (30 samples, commit 9c5c6db): steered current sigma 20 uA. Row ``startup_skew`` as in D1. The 130 uA case, outside CI, in Crossings and corners.
+     - Offset run at typ (30 samples, commit 43ef21a): steered current sigma 21.4 uA, and 2.8 mV on the replica moved the steered current by 25 uA. Row ``startup_skew`` as in D1. The 130 uA case, outside CI, holds both branches at 29 uA or more at every corner (Crossings and corners).
 

@@ -19,23 +19,23 @@ gm_aux departs from the plan in its ref half. A quarter-size copy of the in half
 
 ## Results
 
-Figures from the whole `signoff run signoff/tia.toml` of 24 December 2026 on commit 43ef21a, with gm_aux extracted from its drawn layout and the other blocks as schematics with estimated wire loads. A row marked open stands in `signoff/pending` with its reason.
+Figures from the whole `signoff run signoff/tia.toml` of 24 December 2026 on commit d071a41, with gm_aux extracted from its drawn layout and the other blocks as schematics with estimated wire loads. A row marked open stands in `signoff/pending` with its reason. The crossings of supply, temperature and passives that the corners do not reach are in `doc/crossings.md`.
 
 | Row | Limit | typ | slow | fast | State |
 |---|---|---|---|---|---|
-| Peak differential output (mV) | at least 110 | 150.9 | 153.0 | 144.4 | met |
-| Peaking time (ns) | at most 40 | 34.5 | 36.1 | 33.3 | met |
-| SNR | at least 200 | 279 | 316 | 235 | met |
-| Phase margin, main loop (deg) | at least 55 | 72.0 | 68.5 | 75.4 | met |
-| Phase margin, auxiliary loop (deg) | at least 55 | 93.3 | 92.7 | 94.4 | met |
-| Phase margin, servo, normal mode (deg) | at least 55 | 90.2 | 90.3 | 89.7 | met |
-| Phase margin, servo, fast mode (deg), own row | at least 55 | 97.4 | 113.7 | 83.6 | met |
+| Peak differential output (mV) | at least 110 | 150.0 | 151.4 | 145.0 | met |
+| Peaking time (ns) | at most 40 | 34.7 | 36.3 | 33.5 | met |
+| SNR | at least 200 | 303 | 334 | 261 | met |
+| Phase margin, main loop (deg) | at least 55 | 72.3 | 68.8 | 75.8 | met |
+| Phase margin, auxiliary loop (deg) | at least 55 | 92.4 | 92.1 | 93.3 | met |
+| Phase margin, servo, normal mode (deg) | at least 55 | 84.5 | 85.8 | 83.2 | met |
+| Phase margin, servo, fast mode (deg), own row | at least 55 | 97.2 | 113.6 | 83.4 | met |
 | settle ends at 1.08 V and 70 C, detector pairs at 3 sigma (us), own row | 1 to 2.5 | 1.75 | 1.87 | 1.61 | met |
-| Start-up, last branch within 2% (us after the ramp) | at most 2 | 2.24 | 184 | 36 | open |
-| Start-up with the replica skewed by 3 sigma of the steered current (us), own row | at most 2 | 2.73 | 365 | 59 | open |
-| Offset, mean plus and minus 3 sigma of 30 samples (mV) | within 50 | -5.7 to 3.8 | | | met |
+| Start-up, last branch within 2% (us after the ramp) | at most 2 | 2.22 | 185 | 36 | open |
+| Start-up with the replica skewed by 3 sigma of the steered current (us), own row | at most 2 | 2.69 | 365 | 59 | open |
+| Offset, mean plus and minus 3 sigma of 30 samples (mV) | within 50 | -5.4 to 4.1 | | | met |
 | Supply current (mA) | at most 4.5 | 2.50 | | | met |
-| SNR of the whole circuit over the main path alone (stretch) | at least 1.6 | 0.92 | | | missed |
+| SNR of the whole circuit over the main path alone (stretch) | at least 1.6 | 1.00 | | | missed |
 | Model against transistors, total noise (%) | at most 20 | | | | not built |
 
 gm_aux alone, `signoff run signoff/gm_aux.toml` on the same commit, ends SIGNOFF PASS: zero DRC errors, an LVS match, its transconductance row met at every corner on the extracted netlist, and both planted faults caught.

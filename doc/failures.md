@@ -172,6 +172,11 @@ Each entry is a failure that a simulation showed while the first cut was built, 
 - Cause: opening the helper link at the same edge as the gate switches dipped `vbp` by 10 mV, and the 32x copy differs from `vbp` by 1 mV at slow.
 - Fix so far: the link opens 0.1 us after settle falls. The 1 mV step of the copy remains (start-up attempt 3).
 
+### Servo zero resistor in the noise
+- Seen: on commit 43ef21a the zero resistor XRZ of the servo gave 16.5% of the output noise power at typ and 18.3% at fast.
+- Cause: above the zero the integrator capacitor shorts to the rails behind XRZ, so its noise reaches the steering gate through the follower.
+- Fix: a transmission gate shorts XRZ once settle falls, since only the fast mode needs the zero. The total at typ fell from 0.541 to 0.495 mV, and the SNR at fast rose from 235 to 261 (commit d071a41).
+
 ## Start-up
 
 The start-up testbench prints a release budget: each slow node's error 0.1 us after settle falls and at 3 us, against its value at 5 ms. Each attempt below is a whole `startup` run at typ, slow and fast, on the extracted gm_aux.
@@ -195,6 +200,7 @@ The start-up testbench prints a release budget: each slow node's error 0.1 us af
 - Slow: `gp` of tia_main is released 1.7 mV low and relaxes through 2.2 MOhm and 20 pF (44 us), which holds tia_main's branches outside 2% until 36 us. `pg` of tia_aux follows `sum` while the servo finishes in normal mode, and relaxes with the same 44 us. The servo's normal mode crosses at 110 kHz at slow, a time constant of 1.5 us, so `vint` is still 18 mV off at 3 us.
 - Fast: the gate current of XMPI at 70 C drops about 1 mV across its 2.2 MOhm feed, so `gpi` drifts by that much over 88 us, and the servo carries it on branches where 2% is 4 to 6 uA.
 - Typ misses by 0.24 us, on the servo's steered branches.
+- The whole run on commit d071a41, after the noise fix of the servo's zero, gives 2.22, 185 and 36 us, and 2.69, 365 and 59 us skewed by 6.7 mV.
 - Why the next fix does not fit here: the leakage drop needs a release node that carries the same drop (a replica gate with matched leakage per area behind a matched resistance), the helper needs a copy trimmed to 0.1 mV or a hold loop on `vbp`, and a faster normal-mode servo costs droop on the 31 ns pulse. Each is a new circuit with its own review, so the rows startup and startup_skew stay open with the figures above.
 
 ## Testbenches
