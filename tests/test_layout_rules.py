@@ -1,12 +1,20 @@
+import atexit
 import pathlib
+import shutil
 import subprocess
 import sys
+import tempfile
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+GENERATOR = ROOT / "tests" / "cases" / "make_rule_cases.py"
 SCRIPT = ROOT / "tools" / "layout_rules.py"
+
+# The cases are written afresh for each test session, so no GDS is committed.
+CASES = pathlib.Path(tempfile.mkdtemp(prefix="rule_cases_"))
+atexit.register(shutil.rmtree, CASES, True)
+subprocess.run([sys.executable, str(GENERATOR), str(CASES)], check=True)
 
 
 def rules(gds, cell="case"):
@@ -70,10 +78,10 @@ def test_bad_input_fails_with_a_message(path, says):
     assert "PASS" not in result.stdout
 
 
-def test_cases_match_their_generator(tmp_path):
-    subprocess.run([sys.executable, str(CASES / "make_rule_cases.py"), str(tmp_path)], check=True)
+def test_generator_writes_the_same_cases_again(tmp_path):
+    subprocess.run([sys.executable, str(GENERATOR), str(tmp_path)], check=True)
     built = sorted(path.name for path in tmp_path.glob("rules_*.gds"))
-    committed = sorted(path.name for path in CASES.glob("rules_*.gds"))
-    assert built == committed
+    first = sorted(path.name for path in CASES.glob("rules_*.gds"))
+    assert built == first and len(built) == 21
     for name in built:
         assert (tmp_path / name).read_bytes() == (CASES / name).read_bytes(), name

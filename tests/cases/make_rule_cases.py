@@ -1,4 +1,5 @@
-# Writes the rules_*.gds cases of tests/test_layout_rules.py into this folder (or the folder given).
+# Writes the rules_*.gds cases of tests/test_layout_rules.py into the folder given, by default this one.
+# The tests write them into a temporary folder, so the cases are not committed.
 import pathlib
 import sys
 
