@@ -72,9 +72,8 @@ XCGR gr vdd cap_cmim w=52u l=52u
 
 * SETTLE BOOST
 * While settle is high gr also carries the 40 pF of gpi. Tail and diode grow together by 16, and
-* drains are switched, so the switch resistance does not move the copied currents. The balance
-* still shifts gr by 11 to 30 mV in boost, so gpi stays on gr until the regulator has settled
-* without it.
+* drains are switched, so the switch resistance does not move the copied currents. gr still moves
+* by 1 to 5 mV when the boost ends, so gpi stays on gr until the regulator has settled without it.
 XMAT2 atb vbp vdd vdd sg13_lv_pmos w=120u l=1u ng=15 ad=20.4p as=23.8p pd=124.1u ps=144.6u
 XMATS at settleb atb vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=4.08p pd=17.36u ps=26.04u   $ wide, so the boosted tail keeps its headroom
 XMPG2 grb gr vdd vdd sg13_lv_pmos w=39u l=0.5u ng=15 ad=5.72p as=6.63p pd=45.8u ps=52.5u
@@ -85,7 +84,7 @@ XMIN settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 XMIP settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * GATE HOLD
-* hold falls some 0.6 to 1 us after settle, once gr has moved from its boosted level to its own.
+* hold falls some 0.6 to 0.8 us after settle, once gr has moved from its boosted level to its own.
 * The weak pull-up charging the MOS capacitor sets the delay.
 XMIND holdb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIPD holdb settle vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ weak, sets the delay
