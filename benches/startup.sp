@@ -22,8 +22,9 @@ cloadn outn 0 1p
 .option method=gear reltol=1e-4 itl1=500 itl4=100
 
 .control
-* bias references, every block's bias-fed branch, the tia_aux output branch, the servo's steered branches
-set branches = ( xbias.xmp3.nsg13_lv_pmos xbias.xmp5.nsg13_lv_pmos xbias.xmp6.nsg13_lv_pmos xbias.xmp7.nsg13_lv_pmos xbias.xmn8.nsg13_lv_nmos xmain.xmp1.nsg13_lv_pmos xmain.xmn1.nsg13_lv_nmos xreplica.xmp.nsg13_lv_pmos xaux.xmp1.nsg13_lv_pmos xaux.xmn1.nsg13_lv_nmos xservo.xmpr.nsg13_lv_pmos xservo.xmpn.nsg13_lv_pmos xservo.xmrf.nsg13_lv_pmos xservo.xmfb.nsg13_lv_nmos xservo.xmti.nsg13_lv_nmos xservo.xmt.nsg13_lv_pmos xservo.xma.nsg13_lv_pmos xservo.xmb.nsg13_lv_pmos xservo.xms.nsg13_lv_nmos )
+* bias references, every block's bias-fed branch, the tia_aux output branch, the servo's steered branches,
+* and gm_aux's supply and return
+set branches = ( @n.xdut.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp6.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp7.nsg13_lv_pmos[ids] @n.xdut.xbias.xmn8.nsg13_lv_nmos[ids] @n.xdut.xmain.xmp1.nsg13_lv_pmos[ids] @n.xdut.xmain.xmn1.nsg13_lv_nmos[ids] @n.xdut.xreplica.xmp.nsg13_lv_pmos[ids] @n.xdut.xaux.xmp1.nsg13_lv_pmos[ids] @n.xdut.xaux.xmn1.nsg13_lv_nmos[ids] @n.xdut.xservo.xmpr.nsg13_lv_pmos[ids] @n.xdut.xservo.xmpn.nsg13_lv_pmos[ids] @n.xdut.xservo.xmrf.nsg13_lv_pmos[ids] @n.xdut.xservo.xmfb.nsg13_lv_nmos[ids] @n.xdut.xservo.xmti.nsg13_lv_nmos[ids] @n.xdut.xservo.xmt.nsg13_lv_pmos[ids] @n.xdut.xservo.xma.nsg13_lv_pmos[ids] @n.xdut.xservo.xmb.nsg13_lv_pmos[ids] @n.xdut.xservo.xms.nsg13_lv_nmos[ids] i(vgmp) i(vgmn) )
 * nodes behind megohm feeds and filters, and the servo integrator
 set slownodes = ( xdut.xmain.gp xdut.xgm.gpi xdut.xgm.gr xdut.xaux.pg xdut.ref xdut.xservo.vbnl xdut.xservo.vrefl xdut.xservo.prefl xdut.xservo.nrefl xdut.xservo.vint xdut.vbnc xdut.vbpc xdut.vbp )
 
@@ -38,9 +39,9 @@ set overall = 0
 set skewfigure = 1
 foreach skew 0 0.0067 -0.0067
 reset
-save v(vdd) i(vdd) i(vgmp) i(vgmn) v(settle)
+save v(vdd) i(vdd) v(settle)
 foreach b $branches
-  save @n.xdut.{$b}[ids]
+  save {$b}
 end
 foreach n $slownodes
   save v($n)
@@ -59,32 +60,20 @@ let nbranch = 0
 foreach b $branches
   let nbranch = nbranch + 1
 end
-let nbranch = nbranch + 2
 let finals = vector(nbranch)
 let drift = vector(nbranch)
 let longsettle = vector(nbranch)
 let last = length(time) - 1
 let k = 0
 foreach b $branches
-  let current = @n.xdut.{$b}[ids]
+  let current = {$b}
   let finals[k] = current[last]
-  meas tran earlier find @n.xdut.{$b}[ids] at=4m
+  meas tran earlier find {$b} at=4m
   let drift[k] = abs(earlier/finals[k] - 1)
   let late = time * (abs(current/finals[k] - 1) gt 0.02)
   let longsettle[k] = vecmax(late)*1e6 - 1
   let k = k + 1
 end
-let finals[k] = i(vgmp)[last]
-meas tran earlier find i(vgmp) at=4m
-let drift[k] = abs(earlier/finals[k] - 1)
-let late = time * (abs(i(vgmp)/finals[k] - 1) gt 0.02)
-let longsettle[k] = vecmax(late)*1e6 - 1
-let k = k + 1
-let finals[k] = i(vgmn)[last]
-meas tran earlier find i(vgmn) at=4m
-let drift[k] = abs(earlier/finals[k] - 1)
-let late = time * (abs(i(vgmn)/finals[k] - 1) gt 0.02)
-let longsettle[k] = vecmax(late)*1e6 - 1
 let nodefinals = vector(20)
 let j = 0
 foreach n $slownodes
@@ -117,53 +106,21 @@ meas tran tfall when v(settle)=halfvdd fall=last
 let settle_fall_us = tfall*1e6
 echo "case $skew: settle falls at $&settle_fall_us us"
 let worst = 0
+let lastpoint = length(time) - 1
 let k = 0
 foreach b $branches
-  let late = time * (abs(@n.xdut.{$b}[ids]/{$longplot}.finals[k] - 1) gt 0.02)
+  let current = {$b}
+  let late = time * (abs(current/{$longplot}.finals[k] - 1) gt 0.02)
   let settle_branch = vecmax(late)*1e6 - 1
+  * A branch still outside 2% at the end of this run takes its time from the 5 ms run.
+  let enderror = abs(current[lastpoint]/{$longplot}.finals[k] - 1)
+  if enderror gt 0.02
+    let settle_branch = {$longplot}.longsettle[k]
+  end
   let final_branch = {$longplot}.finals[k]
   echo "case $skew: branch $b final $&final_branch A, last outside 2% at 1 us + $&settle_branch us"
   if settle_branch gt worst
     let worst = settle_branch
-  end
-  let k = k + 1
-end
-let late = time * (abs(i(vgmp)/{$longplot}.finals[k] - 1) gt 0.02)
-let settle_branch = vecmax(late)*1e6 - 1
-echo "case $skew: branch gm_aux supply, last outside 2% at 1 us + $&settle_branch us"
-if settle_branch gt worst
-  let worst = settle_branch
-end
-let k = k + 1
-let late = time * (abs(i(vgmn)/{$longplot}.finals[k] - 1) gt 0.02)
-let settle_branch = vecmax(late)*1e6 - 1
-echo "case $skew: branch gm_aux return, last outside 2% at 1 us + $&settle_branch us"
-if settle_branch gt worst
-  let worst = settle_branch
-end
-* A branch still outside 2% at the end of this run takes its time from the 5 ms run.
-let lastpoint = length(time) - 1
-let k = 0
-foreach b $branches
-  let endcurrent = @n.xdut.{$b}[ids]
-  let enderror = abs(endcurrent[lastpoint]/{$longplot}.finals[k] - 1)
-  if enderror gt 0.02
-    let settle_branch = {$longplot}.longsettle[k]
-    echo "case $skew: branch $b still outside 2% at 5 us, last outside at 1 us + $&settle_branch us"
-    if settle_branch gt worst
-      let worst = settle_branch
-    end
-  end
-  let k = k + 1
-end
-foreach supply vgmp vgmn
-  let enderror = abs(i($supply)[lastpoint]/{$longplot}.finals[k] - 1)
-  if enderror gt 0.02
-    let settle_branch = {$longplot}.longsettle[k]
-    echo "case $skew: branch $supply still outside 2% at 5 us, last outside at 1 us + $&settle_branch us"
-    if settle_branch gt worst
-      let worst = settle_branch
-    end
   end
   let k = k + 1
 end
