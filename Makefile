@@ -7,7 +7,7 @@ BRANCHES := full main aux
 DESIGN := benches/design.toml
 SIM = build/signoff/design.sim
 
-.PHONY: pulse noise test check-corner check-branch unit signoff lock
+.PHONY: pulse noise plots budget datasheet test check-corner check-branch unit signoff lock
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER=$(CORNER) is not a corner; use one of: $(CORNERS)" >&2; exit 2;; esac
@@ -26,6 +26,24 @@ pulse: check-corner
 noise: check-corner check-branch
 	signoff sim $(DESIGN) noise --corner $(CORNER) > /dev/null
 	$(PYTHON) tools/noise_report.py $(SIM).noise/spec/noise/$(CORNER)/run.log --branch $(BRANCH) --netlist cells/onechannel_tia.spice
+
+plots:
+	signoff sim $(DESIGN) plot_pulse --corner typ,slow,fast
+	signoff sim $(DESIGN) plot_noise --corner typ,slow,fast
+	$(PYTHON) tools/plots.py
+
+# The model testbench runs its block testbenches at the corner and leaves its record, from which the
+# table is computed. signoff's verdict goes to a log, and a failed simulation leaves no record.
+budget: check-corner
+	@mkdir -p build
+	-signoff sim $(DESIGN) model --corner $(CORNER) > build/budget.$(CORNER).log 2>&1
+	$(PYTHON) -m model.budget $(SIM).model/spec/model/$(CORNER)/model.json
+
+# from the last whole make signoff, whose folders it reads
+datasheet: plots
+	@test -s build/gds/gm_aux.gds || { echo "datasheet: no build/gds/gm_aux.gds; run make signoff first" >&2; exit 1; }
+	$(KLAYOUT) -r layout/plot.py
+	$(PYTHON) tools/datasheet.py
 
 # LAYOUT
 .PHONY: layout extract rules
@@ -51,7 +69,10 @@ lock:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# run.txt names the run for make datasheet
 signoff: layout
+	@mkdir -p build/signoff
+	@printf 'date %s\ncommit %s\n' "$$(date -u '+%-d %B %Y')" "$$(git describe --always --dirty 2>/dev/null || echo unknown)" > build/signoff/run.txt
 	signoff run signoff/gm_aux.toml
 	signoff run signoff/tia.toml
 

@@ -33,3 +33,10 @@ def test_pulse_at_fast_prints_figures_and_exits_zero():
     assert result.returncode == 0, result.stderr
     for figure in ("diff_peak_mv", "peaking_ns", "main_peak_mv", "aux_peak_mv", "balance"):
         assert figure in result.stdout
+
+
+def test_unknown_corner_on_budget_stops_with_the_valid_ones():
+    result = make("budget", "CORNER=nokit")
+    assert result.returncode != 0
+    assert "typ slow fast" in result.stderr
+    assert "signoff" not in result.stdout

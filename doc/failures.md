@@ -260,3 +260,18 @@ The start-up testbench prints a release budget: each slow node's error 0.1 us af
 ### Long start-up transient stopped at node in
 - Seen: the 5 ms run stopped on too small a timestep at node `in` near the fall of settle, on the extracted gm_aux, and so did one offset sample at slow.
 - Fix: supply points every 10 ns from 1.4 to 2.9 us, which hold the steps short there, and steps of at most 0.25 us in the long run.
+
+### Servo testbench railed with its loop open
+- Seen: with `corr` held at the level of `sum` and `outp` equal to `outn`, the servo's operating point put -90 uA into `corr`, and with `outp` following the corr current through a resistor it railed at 385 or -218 uA by the sign.
+- Cause: the integrator has no defined DC state with its loop open.
+- Fix: the servo's current reaches `sum` of a tia_aux through an inductor and `outp` follows that tia_aux through a 0.2 Hz filter. The servo then balances at 3 uA and 0.13 mV as in the channel, and the loop is open above a few Hz.
+
+### Level copy carried the amplifier's noise into the servo
+- Seen: the servo's output noise was 730 nA/rtHz at 1 kHz, which would be 0.37 mV at the output, where `make noise` gives 0.17 mV for the whole servo.
+- Cause: `outn` was a copy of an open-loop tia_main output, which carries that amplifier's noise times its gain.
+- Fix: the copy runs through a 0.2 Hz filter. The servo's noise at 1 kHz fell to 20 nA/rtHz.
+
+### A perturbed operating point found the other state of bias_cgm
+- Seen: 1 mV on XM4's threshold moved the servo's balance by 34 mV, and `outn` moved from 0.35 to 0.17 V, though no device of it changed.
+- Cause: a plain operating point can leave bias_cgm's timer latch in either state, and this one came back with `settle` high.
+- Fix: the model's block testbenches hold bias_cgm's own `settle` low with the blocks' one. XM4 then gives -0.85 mV/mV, against 0.85 for XM3.
