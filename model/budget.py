@@ -17,8 +17,8 @@ def table(record, source):
     _, _, diff = channel.signal()
     diff_peak, diff_time = peak(diff * channel.servo_hp)
 
-    lines = [f"Output noise at outp - outn from the model, {BAND_HZ[0]:g} to {BAND_HZ[1]:g} Hz, "
-             f"corner {record['corner']} ({record['temp_c']:g} C), block parameters from {source}",
+    lines = [f"Output noise at outp - outn from the model, {BAND_HZ[0] / 1e3:g} kHz to {BAND_HZ[1] / 1e9:g} GHz, "
+             f"corner {record['corner']} ({record['temp_c']:g} C), block parameters from {source}.",
              "bias_cgm's noise counts in each block that it feeds, and dc_replica's in gm_aux, as each "
              "block testbench runs on its own copies of them.", ""]
     lines += ["| Block | Source | Noise (uV rms) | Share of power (%) |", "|---|---|---|---|"]

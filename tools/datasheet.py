@@ -192,15 +192,15 @@ The model in `model/` takes its gains, time constants, capacitances and noise de
 
 ## Plots
 
-The pulse at `outp`, `outn` and `outp - outn` at the three corners, on transistors:
+`make plots` draws the pulse and the noise density from the whole circuit on the schematics with estimated wire loads, gm_aux included, and each picture names its run in its description. The pulse at `outp`, `outn` and `outp - outn` at the three corners:
 
 ![pulse](pulse.png)
 
-Output noise density at `outp - outn` and at `outn` alone, on transistors:
+Output noise density at `outp - outn` and at `outn` alone:
 
 ![noise density](noise_density.png)
 
-gm_aux as drawn:
+gm_aux as `make layout` draws it, pictured by `layout/plot.py`:
 
 ![gm_aux layout](gm_aux_layout.png)
 
