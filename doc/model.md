@@ -50,15 +50,28 @@ Each block testbench runs on its own bias_cgm with `settle` held low, so the bia
 
 ## What limits snr_gain
 
-`python3 -m model.snr_gain RECORD` prints the figures below from a model record. SNR_GAIN_RUN
+`python3 -m model.snr_gain RECORD` prints the figures below from a model record. These come from the model testbench at typ in the whole `signoff run` of 24 December 2026 on commit 347af24, the run of the datasheet. There the model gives an snr_gain of 0.952, the auxiliary gain from `in` to `outp` is 43.6 at 1 kHz, and the corner of `(cin + cf) rf` is at 348 kHz.
 
-SNR_GAIN_TABLE
+| Band (Hz) | amplifier at outn | amplifier at outp - outn | Rf at outn | Rf at outp - outn | auxiliary blocks at outp - outn |
+|---|---|---|---|---|---|
+| 1e+03 to 1e+05 | 6 uV | 43 uV | 7 uV | 5 uV | 71 uV |
+| 1e+05 to 1e+06 | 7 uV | 155 uV | 20 uV | 47 uV | 120 uV |
+| 1e+06 to 1e+07 | 75 uV | 243 uV | 61 uV | 153 uV | 174 uV |
+| 1e+07 to 1e+08 | 162 uV | 219 uV | 47 uV | 117 uV | 211 uV |
+| 1e+08 to 1e+09 | 58 uV | 58 uV | 2 uV | 5 uV | 94 uV |
+
+| Change, in the model alone | snr_gain |
+|---|---|
+| gm_aux's transconductance times 0.5, its capacitance unchanged | 0.815 |
+| gm_aux's transconductance times 2, its capacitance unchanged | 1.026 |
+| outp shaped as outn per volt on in | 0.629 |
+| the same, with a noiseless auxiliary path | 1.178 |
 
 - The auxiliary path's gain from `in` to `outp` is flat at about 44 up to tia_aux's bandwidth. The main amplifier's noise reaches `outn` with a gain near 1 below the corner of `(cin + cf) rf` and rises above it, so the two match only near 15 MHz. Below that the auxiliary path adds the amplifier's noise, 40 to 240 uV in each decade up to 10 MHz, where `outn` carries 6 to 75 uV.
 - Rf's noise and the signal share one transfer, so both paths scale it as they scale the signal, and no path shape cancels it.
 - gm_aux, tia_aux and the servo add 70 to 210 uV a decade that `outn` does not carry.
 - Even with `outp` shaped exactly as `outn` per volt on `in`, which cancels the amplifier's noise at every frequency, and with a noiseless auxiliary path, the model gives 1.18. With the present auxiliary noise that shape gives 0.63. The stretch limit of 1.6 is out of reach for a detector that is a capacitance, since the cancelling scheme needs a source resistance for the paths to share the amplifier's noise and not the signal.
-- Doubling gm_aux's transconductance raises the ratio to 1.03 in the model, before its doubled input capacitance is counted. We made no change. gm_aux draws 0.73 mA at typ in its own testbench (`signoff run signoff/gm_aux.toml` of the same run), so the change would add about 0.7 mA to the 2.5 mA of the channel for a few percent, and the added capacitance on `in` would take back part of it.
+- Doubling gm_aux's transconductance raises the ratio to 1.03 in the model, before its doubled input capacitance is counted. We made no change. gm_aux draws 0.78 mA at typ in its own testbench (`signoff run signoff/gm_aux.toml` of the same run), so the change would add about 0.8 mA to the 2.5 mA of the channel for a few percent, and the added capacitance on `in` would take back part of it.
 
 ## Limits of the model
 
