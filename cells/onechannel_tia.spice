@@ -1,7 +1,14 @@
-.subckt onechannel_tia in outp outn vdd vss
+.subckt onechannel_tia in outp outn vdd vss supply=0
 * each loop closes here, so a stability testbench can break it at the core's ports
 * gm_aux has its own supply ports, so the start-up testbench can measure its current
 xcore in outp outn vdd vss outn outp sum sum settle settle vdd vss onechannel_core
+
+* NODESETS
+* Newton from zero diverges on this circuit at some corners, so a plain op at a steady supply needs them.
+* Give supply as the supply voltage to include them. The default of 0 leaves every other testbench as it was.
+.if (supply > 0)
+.include onechannel_tia.nodeset
+.endif
 .ends onechannel_tia
 
 .subckt onechannel_core in outp outn vdd vss fbmain fbaux sum corr settleout settle vddgm vssgm

@@ -167,6 +167,12 @@ Every figure here comes from {named}, whose verdicts were SIGNOFF {tia_verdict} 
 |---|---|---|
 """ + "\n".join(f"| `{p}` | {k} | {u} |" for p, k, u in PORTS) + f"""
 
+## Parameter
+
+| Parameter | Default | Use |
+|---|---|---|
+| `supply` | 0 | the supply voltage, to include the IP's nodesets, which a plain operating point at a steady supply needs |
+
 ## Operating range
 
 | Item | Value |

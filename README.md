@@ -102,3 +102,5 @@ A wrong `CORNER` or `BRANCH` stops with the list of valid values. The model need
 | `outn` | output | main path output, falls with the pulse, 1 pF ADC load |
 | `vdd` | supply | 1.08 to 1.32 V |
 | `vss` | ground | |
+
+`onechannel_tia` has one parameter, `supply`. Given the supply voltage it includes the IP's nodesets, which a plain operating point at a steady supply needs, since Newton from zero diverges on the whole circuit at some corners. Its default of 0 leaves them out, as every testbench with a supply ramp does.

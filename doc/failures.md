@@ -261,6 +261,11 @@ The start-up testbench prints a release budget: each slow node's error 0.1 us af
 - Seen: the 5 ms run stopped on too small a timestep at node `in` near the fall of settle, on the extracted gm_aux, and so did one offset sample at slow.
 - Fix: supply points every 10 ns from 1.4 to 2.9 us, which hold the steps short there, and steps of at most 0.25 us in the long run.
 
+### Plain operating point of the whole circuit failed at slow
+- Seen: at a steady 1.08 V, Newton, gmin stepping and source stepping all failed, and ngspice's transient fallback of 10 us from zero stopped on too small a timestep.
+- Cause: Newton from every node at zero reaches NaN in its first iterations at every corner. The stepping methods carry bias_cgm through its start-up sequence while the blocks follow vbp and settle through both their configurations, and at slow no step sequence got through. Each block converges alone.
+- Fix: 17 nodesets of the working point, linear in the supply, in a file beside the top cell, included when `onechannel_tia` is given `supply`. The op testbench converges at typ, slow and fast with no transient.
+
 ### Servo testbench railed with its loop open
 - Seen: with `corr` held at the level of `sum` and `outp` equal to `outn`, the servo's operating point put -90 uA into `corr`, and with `outp` following the corr current through a resistor it railed at 385 or -218 uA by the sign.
 - Cause: the integrator has no defined DC state with its loop open.
