@@ -105,7 +105,7 @@ Findings of the review of the first circuit
      - A plain operating point of the whole circuit fails at slow.
      - medium
      - 17 nodesets of the working point, linear in the supply, which ``onechannel_tia`` includes when its parameter ``supply`` is given. Every start-up and settle node already has a DC path, and a 100 MOhm path on the floating stack nodes did not help, so no circuit changed. The testbench turns ngspice's transient fallback off.
-     - ``op`` testbench in ``signoff/tia.toml`` (``benches/op.sp``), whole ``signoff run`` of 24 December 2026 on the commit that adds it: plain ``op`` converges at typ, slow and fast to 2.49, 1.69 and 3.77 mA with ``settle`` low and the outputs within 0.31 mV. Outside CI, 27 points of process, supply and temperature, the four crossings and 24 mismatch samples also converged, 3 of them at slow and cold by gmin stepping. Without the nodesets 12 of the 27 points and 7 of the 24 samples failed.
+     - Own rows ``op_supply`` and ``op_balance`` on the ``op`` testbench (``benches/op.sp``) at every corner. In ``signoff sim`` runs of the testbench at typ, slow and fast, plain ``op`` converged to 2.49, 1.69 and 3.77 mA with ``settle`` low and the outputs within 0.31 mV of each other. The datasheet gives the figures of the last whole run. Outside CI, 27 points of process, supply and temperature, the four crossings and 24 mismatch samples also converged, 3 of them at slow and cold by gmin stepping. Without the nodesets 12 of the 27 points and 7 of the 24 samples failed.
    * - D5
      - ``make pulse CORNER=fast`` ended in an error on a circuit that meets its rows.
      - low
