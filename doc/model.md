@@ -50,7 +50,7 @@ Each block testbench runs on its own bias_cgm with `settle` held low, so the bia
 
 ## What limits snr_gain
 
-`python3 -m model.snr_gain RECORD` prints the figures below from a model record. These come from the model testbench at typ in the whole `signoff run` of 24 December 2026 on commit 347af24, the run of the datasheet. There the model gives an snr_gain of 0.952, the auxiliary gain from `in` to `outp` is 43.6 at 1 kHz, and the corner of `(cin + cf) rf` is at 348 kHz.
+`python3 -m model.snr_gain RECORD` prints the figures below from a model record. These come from the model testbench at typ in the whole `signoff run` of 24 December 2026 on commit 0b4b53e, the run of the datasheet. There the model gives an snr_gain of 0.952, the auxiliary gain from `in` to `outp` is 43.6 at 1 kHz, and the corner of `(cin + cf) rf` is at 348 kHz.
 
 | Band (Hz) | amplifier at outn | amplifier at outp - outn | Rf at outn | Rf at outp - outn | auxiliary blocks at outp - outn |
 |---|---|---|---|---|---|
