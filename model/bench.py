@@ -1,11 +1,11 @@
 import json
 import os
-import re
 import subprocess
 import sys
 
 import numpy as np
 
+from layout.netlist import value
 from model.channel import Channel, peak
 from model.errors import offset
 from model.params import ParameterError, fit_flicker, fit_integrator, read_figures, read_spectrum
@@ -19,7 +19,6 @@ GM = ["gm_s", "cin_f", "cout_f", "op_idc_ua", "level_per_vt_xmn", "level_per_vt_
 SERVO = ["gs_1k_s", "gs_10k_s", "cout_f", "op_corr_ua", "op_balance_mv", "i_tail_ua", "i_sink_ua",
          "offset_per_vt_xm1a", "offset_per_vt_xm1b", "offset_per_vt_xm2a", "offset_per_vt_xm2b",
          "offset_per_vt_xm3", "offset_per_vt_xm4"]
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 # fit bands: where each source reaches the output
 STAGE_FIT_HZ = (3e4, 3e7)
@@ -27,19 +26,15 @@ GM_FIT_HZ = (1e5, 3e7)
 SERVO_FIT_HZ = (3e3, 3e7)
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise ParameterError(f"{text} is not a SPICE number")
-    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
-
-
 def capacitor(path, name):
     """Value of capacitor NAME in a netlist, in F."""
     for line in open(path):
         fields = line.split()
         if len(fields) >= 4 and fields[0].lower() == name.lower():
-            return spice_number(fields[3])
+            try:
+                return value(fields[3])
+            except ValueError as err:
+                raise ParameterError(f"{path}: {err}") from None
     raise ParameterError(f"{path}: no capacitor {name}")
 
 
@@ -110,7 +105,7 @@ def main():
     budget = channel.budget()
     total = channel.total_rms()
     outp, outn, diff = channel.signal()
-    diff_peak, diff_time = peak(diff * channel.servo_hp)
+    diff_peak, diff_time = peak(diff)
     main_peak, _ = peak(outn * -1.0)
     aux_peak, _ = peak(outp)
 

@@ -15,7 +15,7 @@ def table(record, source):
     for block, _, power in budget:
         blocks[block] = blocks.get(block, 0.0) + power
     _, _, diff = channel.signal()
-    diff_peak, diff_time = peak(diff * channel.servo_hp)
+    diff_peak, diff_time = peak(diff)
 
     lines = [f"Output noise at outp - outn from the model, {BAND_HZ[0] / 1e3:g} kHz to {BAND_HZ[1] / 1e9:g} GHz, "
              f"corner {record['corner']} ({record['temp_c']:g} C), block parameters from {source}.",

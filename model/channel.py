@@ -69,10 +69,10 @@ class Channel:
         return self.z_aux * self.gm
 
     def signal(self):
-        """outp, outn and outp - outn per ampere of detector current."""
+        """outp and outn of each path, and outp - outn with the servo's high-pass, per ampere of detector current."""
         outp = self.outp_per_input() * self.main.input_per_current()
         outn = self.main.out_per_current()
-        return outp, outn, outp - outn
+        return outp, outn, (outp - outn) * self.servo_hp
 
     def terms(self):
         """(block, source, white density, flicker corner, transfer to outp - outn)."""

@@ -2,10 +2,11 @@ import math
 import os
 import re
 
+from layout.netlist import read_subckt
 from model.params import ParameterError
 
 MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
-KIND = {"nsg13_lv_nmos": "nmos", "sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+KIND = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
 def pelgrom():
@@ -26,19 +27,12 @@ def pelgrom():
 
 def devices(path, cell):
     """Name to (kind, area in um^2) of the MOS devices of a subcircuit."""
-    out, inside = {}, False
-    for line in open(path):
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt":
-            inside = fields[1] == cell
-        elif fields[0].lower() == ".ends":
-            inside = False
-        elif inside and fields[0].upper().startswith("XM") and len(fields) > 5 and fields[5] in KIND:
-            size = dict(f.split("=", 1) for f in fields[6:] if "=" in f)
-            area = float(size["w"].rstrip("u")) * float(size["l"].rstrip("u")) * float(size.get("m", "1"))
-            out[fields[0].lower()] = (KIND[fields[5]], area)
+    try:
+        _, found, _ = read_subckt(path, cell)
+    except (OSError, ValueError) as err:
+        raise ParameterError(f"{path}: {err}") from None
+    out = {name.lower(): (KIND[d.model], d.um("w") * d.um("l") * float(d.parameters.get("m", "1")))
+           for name, d in found.items() if d.model in KIND}
     if not out:
         raise ParameterError(f"{path}: no devices of {cell}")
     return out

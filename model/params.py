@@ -50,12 +50,16 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1]
 
 
-def fit_flicker(freq, density, f_lo, f_hi):
-    """White level and flicker corner of density = white*(1 + corner/f), by least squares in relative error."""
+def in_band(freq, density, f_lo, f_hi):
     band = (freq >= f_lo) & (freq <= f_hi)
     if np.count_nonzero(band) < 4:
         raise ParameterError(f"fewer than 4 points between {f_lo:g} and {f_hi:g} Hz")
-    f, s = freq[band], density[band]
+    return freq[band], density[band]
+
+
+def fit_flicker(freq, density, f_lo, f_hi):
+    """White level and flicker corner of density = white*(1 + corner/f), by least squares in relative error."""
+    f, s = in_band(freq, density, f_lo, f_hi)
     basis = np.column_stack([1 / s, 1 / (f * s)])
     (white, flicker), *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)
     if white <= 0:
@@ -65,10 +69,7 @@ def fit_flicker(freq, density, f_lo, f_hi):
 
 def fit_integrator(freq, density, k_rad, f_lo, f_hi):
     """Input voltage density and white output current of an integrating transconductor K/s."""
-    band = (freq >= f_lo) & (freq <= f_hi)
-    if np.count_nonzero(band) < 4:
-        raise ParameterError(f"fewer than 4 points between {f_lo:g} and {f_hi:g} Hz")
-    f, s = freq[band], density[band]
+    f, s = in_band(freq, density, f_lo, f_hi)
     gain2 = (k_rad / (2 * np.pi * f)) ** 2
     basis = np.column_stack([gain2 / s, 1 / s])
     (voltage, current), *_ = np.linalg.lstsq(basis, np.ones_like(f), rcond=None)

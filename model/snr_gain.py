@@ -20,7 +20,7 @@ def main_alone(channel):
 
 def ratio(channel, reference):
     _, _, diff = channel.signal()
-    diff_peak, _ = peak(diff * channel.servo_hp)
+    diff_peak, _ = peak(diff)
     main_peak, main_power = reference
     return (diff_peak / channel.total_rms()) / (main_peak / np.sqrt(main_power))
 
