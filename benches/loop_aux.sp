@@ -8,7 +8,7 @@ cdet in 0 10p
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-xdut in outp outn vdd 0 outn fbaux sum sum settle settle vdd 0 onechannel_core
+xdut in outp outn vdd 0 outn fbaux sum sum boost boost settle settle fast fast vdd 0 onechannel_core
 * break between the auxiliary amplifier output and Rf2 Cf2
 vinj fbaux outp dc 0 ac 0
 iinj 0 outp dc 0 ac 0

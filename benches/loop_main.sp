@@ -8,7 +8,7 @@ cdet in 0 10p
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-xdut in outp outn vdd 0 fbmain outp sum sum settle settle vdd 0 onechannel_core
+xdut in outp outn vdd 0 fbmain outp sum sum boost boost settle settle fast fast vdd 0 onechannel_core
 * break between the amplifier output and its feedback network
 vinj fbmain outn dc 0 ac 0
 iinj 0 outn dc 0 ac 0

@@ -8,7 +8,7 @@ cdet in 0 10p
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-xdut in outp outn vdd 0 outn outp sum corr settle settle vdd 0 onechannel_core
+xdut in outp outn vdd 0 outn outp sum corr boost boost settle settle fast fast vdd 0 onechannel_core
 * break between the servo correction output and the summing node
 vinj sum corr dc 0 ac 0
 iinj 0 corr dc 0 ac 0

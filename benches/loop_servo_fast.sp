@@ -8,8 +8,10 @@ cdet in 0 10p
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-xdut in outp outn vdd 0 outn outp sum corr settleout vdd vdd 0 onechannel_core
+xdut in outp outn vdd 0 outn outp sum corr boostout vdd settleout vdd fastout vdd vdd 0 onechannel_core
+cboostout boostout 0 10f
 csettleout settleout 0 10f
+cfastout fastout 0 10f
 * break between the servo correction output and the summing node
 vinj sum corr dc 0 ac 0
 iinj 0 corr dc 0 ac 0

@@ -1,4 +1,4 @@
-.subckt bias_cgm vdd vss vbp vbpc vbnc vbn settle
+.subckt bias_cgm vdd vss vbp vbpc vbn boost settle fast
 
 * CONSTANT-GM CORE
 XMN1 ncore ncore vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -37,28 +37,15 @@ XMPL vbp linkb helper vdd sg13_lv_pmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=3
 XMNG ncore link helpgate vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ opens before XMNGD closes
 XMNGD helpgate linkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
-* NMOS CASCODE GATE
-XMP7 vbnc pcore vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XRNC vbnc ncasc vss rppd w=0.5u l=48u b=0   $ 25 kOhm, 0.25 V above the reference Vgs
-XMN7 ncasc ncasc vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
 * PMOS CASCODE GATE
 XMN8 vbpc ncore vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRPC pcasc vbpc vss rppd w=0.5u l=48u b=0   $ 25 kOhm, 0.25 V below the reference Vsg
 XMP8 pcasc pcasc vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * CASCODE GATE DECOUPLING
-* Without it the reference noise on vbnc reached outn above the main loop bandwidth.
+* Without it the reference noise on the cascode line reached outn above the main loop bandwidth.
 * 11 pF on about 30 kOhm, a 500 kHz pole and a time constant of 0.33 us, inside the settle interval. Each line is decoupled to the rail
 * opposite its diode, which then charges it hard during the ramp.
-XCNC1 vdd vbnc cap_cmim w=30u l=30u
-XCNC2 vdd vbnc cap_cmim w=30u l=30u
-XCNC3 vdd vbnc cap_cmim w=30u l=30u
-XCNC4 vdd vbnc cap_cmim w=30u l=30u
-XCNC5 vdd vbnc cap_cmim w=30u l=30u
-XCNC6 vdd vbnc cap_cmim w=30u l=30u
-XCNC7 vdd vbnc cap_cmim w=30u l=30u
-XCNC8 vdd vbnc cap_cmim w=30u l=30u
 XCPC1 vbpc vss cap_cmim w=30u l=30u
 XCPC2 vbpc vss cap_cmim w=30u l=30u
 XCPC3 vbpc vss cap_cmim w=30u l=30u
@@ -139,7 +126,7 @@ XMNQT qt tout vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u p
 XMPQT qt tout vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * SETTLE LOGIC
-* settle stays high while both qm and qt are high.
+* boost stays high while both qm and qt are high.
 XMNA1 nd qm na vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ long, limits crowbar current
 XMNA2 na qt vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPA1 nd qm vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -148,10 +135,30 @@ XMNI1 delay1 nd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.
 XMPI1 delay1 nd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMNI2 delay2 delay1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPI2 delay2 delay1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNI3 settle delay2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ drives a few pF of switch gates
-XMPI3 settle delay2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMNI4 settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ rises after settle falls
-XMPI4 settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNI3 boost delay2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ drives a few pF of switch gates
+XMPI3 boost delay2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* SEQUENCE DELAYS
+* settle falls about 0.5 us after boost and fast about 0.3 us after settle. Each delay is a weak
+* pull-up charging a MOS capacitor, read by three inverters.
+XMND1 boostd boost vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPD1 boostd boost vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ weak, sets the delay
+XMCD1 vss boostd vss vss sg13_lv_nmos w=14u l=10u ng=2 ad=2.38p as=4.76p pd=16.68u ps=29.36u   $ about 1.4 pF of gate
+XMNE1 sd1 boostd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPE1 sd1 boostd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNE2 sd2 sd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPE2 sd2 sd1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNE3 settle sd2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ drives a few pF of switch gates
+XMPE3 settle sd2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMND2 settled settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPD2 settled settle vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ weak, sets the delay
+XMCD2 vss settled vss vss sg13_lv_nmos w=8u l=10u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ about 0.8 pF of gate
+XMNF1 fd1 settled vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPF1 fd1 settled vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNF2 fd2 fd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMPF2 fd2 fd1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNF3 fast fd2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMPF3 fast fd2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * HELPER LINK HOLD
 * The link opens about 0.1 us after settle falls. Opening it with the gate switches dipped vbp by
@@ -168,7 +175,8 @@ CW_pcore pcore vss 3f   $ estimated wire load
 CW_vbp vbp vss 5f   $ estimated wire load
 CW_vbn vbn vss 5f   $ estimated wire load
 CW_vbpc vbpc vss 3f   $ estimated wire load
-CW_vbnc vbnc vss 3f   $ estimated wire load
+CW_boost boost vss 3f   $ estimated wire load
+CW_fast fast vss 3f   $ estimated wire load
 CW_settle settle vss 5f   $ estimated wire load
 
 .ends bias_cgm

@@ -1,7 +1,7 @@
 .subckt onechannel_tia in outp outn vdd vss supply=0
 * each loop closes here, so a stability testbench can break it at the core's ports
 * gm_aux has its own supply ports, so the start-up testbench can measure its current
-xcore in outp outn vdd vss outn outp sum sum settle settle vdd vss onechannel_core
+xcore in outp outn vdd vss outn outp sum sum boost boost settle settle fast fast vdd vss onechannel_core
 
 * NODESETS
 * Newton from zero diverges on this circuit at some corners, so a plain op at a steady supply needs them.
@@ -11,21 +11,21 @@ xcore in outp outn vdd vss outn outp sum sum settle settle vdd vss onechannel_co
 .endif
 .ends onechannel_tia
 
-.subckt onechannel_core in outp outn vdd vss fbmain fbaux sum corr settleout settle vddgm vssgm
+.subckt onechannel_core in outp outn vdd vss fbmain fbaux sum corr boostout boost settleout settle fastout fast vddgm vssgm
 
 * BIAS
-xbias vdd vss vbp vbpc vbnc vbn settleout bias_cgm
+xbias vdd vss vbp vbpc vbn boostout settleout fastout bias_cgm
 
 * MAIN PATH
-xmain in outn fbmain vdd vss vbp vbpc vbnc settle tia_main
+xmain in outn fbmain vdd vss vbp vbpc settle tia_main
 
 * AUXILIARY PATH
 xreplica ref vdd vss vbp vbpc dc_replica
-xgm in ref sum vddgm vssgm vbp settle gm_aux
-xaux sum outp fbaux vdd vss vbp vbpc vbnc settle tia_aux
+xgm in ref sum vddgm vssgm vbp boost gm_aux
+xaux sum outp fbaux vdd vss vbp vbpc settle tia_aux
 
 * OFFSET SERVO
-xservo outp outn corr vdd vss vbn settle servo
+xservo outp outn corr vdd vss vbn settle fast servo
 
 * WIRE LOADS
 * estimated wire load

@@ -1,4 +1,4 @@
-.subckt servo outp outn corr vdd vss vbn settle
+.subckt servo outp outn corr vdd vss vbn settle fast
 
 * LOCAL DEGENERATED REFERENCE
 * 20 uA a branch, so that pref and nref settle within the settle interval with their filters attached
@@ -53,6 +53,9 @@ XMVFP vrefl settleb vref vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.1p ad=2.72p ps
 * local settle inverter
 XMIN settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIP settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* local fast inverter
+XMINF fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIPF fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TAIL REFERENCE FILTER
 * Filtered with the sink, so that the noise they share from vbn still cancels in corr.
@@ -98,21 +101,21 @@ XM3 mir mir vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=1
 XM4 vint mir vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 0.2 uA tail in normal operation
 XMTI ti vbnl vss vss sg13_lv_nmos w=0.3u l=12u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* Second pair, on only while settle is high, for a 15 times faster loop
+* Second pair, on only while fast is high, for a 15 times faster loop
 * It has its own wide devices and tail, which leave headroom for 3 uA at the outp level.
 XM5 vint outp ti2 vss sg13_lv_nmos w=80u l=2u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
 XM6 mir outn ti2 vss sg13_lv_nmos w=80u l=2u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
 XMTS ti2 vbnl tsw vss sg13_lv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMSW tsw settle vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSW tsw fast vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 12.2 pF, six parts to vdd and three to vss, so that vint powers up near 0.67 vdd, close to where it ends.
 * 9.5 pF gave 50 deg in fast mode at fast.
 * All to vdd, the fast mode had to slew it 0.3 V and at slow left outp 170 mV off when settle fell.
 * 8.6 kOhm in series puts a zero near 1.5 MHz, which the fast mode needs for its phase margin.
 * A slower fast pair had the margin but could not slew the capacitor before settle fell.
-* The switch shorts it once settle falls, as its noise reached the steering gate and gave 17% of the output noise power.
+* The switch shorts it once fast falls, as its noise reached the steering gate and gave 17% of the output noise power.
 XRZ vint vcap vss rppd w=1u l=33u b=0
-XMZN vint settleb vcap vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMZP vint settle vcap vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMZN vint fastb vcap vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMZP vint fast vcap vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XCI1 vdd vcap cap_cmim w=30u l=30u
 XCI2 vdd vcap cap_cmim w=30u l=30u
 XCI3 vdd vcap cap_cmim w=30u l=30u

@@ -1,7 +1,7 @@
-.subckt tia_aux sum out fb vdd vss vbp vbpc vbnc settle
+.subckt tia_aux sum out fb vdd vss vbp vbpc settle
 
 * INVERTER
-* vbnc is left unused. An NMOS cascode would sit in triode at the 0.29 to 0.42 V output level.
+* No NMOS cascode, as one would sit in triode at the 0.29 to 0.42 V output level.
 * Input NMOS at the main input density (3.5 uA/um at l=0.5u), so sum sits at the outn level.
 XMN1 out sum vss vss sg13_lv_nmos w=112u l=0.5u ng=28 as=20.4p ad=19.04p ps=130.2u pd=121.5u
 * PMOS sets 0.39 mA from vbp, 3.5 uA/um in the NMOS

@@ -1,7 +1,7 @@
-.subckt tia_main in out fb vdd vss vbp vbpc vbnc settle
+.subckt tia_main in out fb vdd vss vbp vbpc settle
 
 * INPUT PAIR
-* vbnc is left unused. An NMOS cascode left both NMOS in triode at the 0.33 V output level of the fast corner.
+* No NMOS cascode, as one left both NMOS in triode at the 0.33 V output level of the fast corner.
 * 54 um2 against flicker. l=0.6u for output resistance, and 9 um fingers keep in at its former level.
 XMN1 out in vss vss sg13_lv_nmos w=90u l=0.6u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u
 * vbp mirror at DC, second transconductor at AC

@@ -12,8 +12,6 @@ Ibpc vbpc 0 10u
 XDPC vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Ibn vdd vbn 10u
 XDN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Ibnc vdd vbnc 10u
-XDNC vbnc vbnc 0 0 sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Vsettle settle 0 {vdd*high}
 
 * SOURCES AND LOADS
@@ -29,9 +27,9 @@ Cload_n outn 0 1p
 
 * BLOCKS AND BREAK
 * out returns the loop, so the probe runs from out into fb
-Xdut sum out fb vdd 0 vbp vbpc vbnc settle tia_aux
-Xcopy sum_ref outn outn vdd 0 vbp vbpc vbnc settle tia_aux
-Xservo out outn sum vdd 0 vbn settle servo
+Xdut sum out fb vdd 0 vbp vbpc settle tia_aux
+Xcopy sum_ref outn outn vdd 0 vbp vbpc settle tia_aux
+Xservo out outn sum vdd 0 vbn settle settle servo
 .param vsw=1 high=0
 Vi out fb dc 0 ac {vsw}
 Ii 0 out dc 0 ac {1-vsw}

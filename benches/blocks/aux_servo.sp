@@ -18,8 +18,6 @@ Ibn vdd vbn 10u
 XDN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Ibpc vbpc 0 10u
 XDPC vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Ibnc vdd vbnc 10u
-XDNC vbnc vbnc 0 0 sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * settle falls at 1 us with a 10 ns edge
 Vsettle settle 0 pwl(0 {vdd*start} 1u {vdd*start} 1.01u 0)
 
@@ -41,10 +39,10 @@ Cload_p outp 0 1p
 Cload_n outn 0 1p
 
 * BLOCKS
-Xaux sum outp outp vdd_aux 0 vbp vbpc vbnc settle tia_aux
-Xcopy sum_ref outn outn vdd_copy 0 vbp vbpc vbnc settle tia_aux
+Xaux sum outp outp vdd_aux 0 vbp vbpc settle tia_aux
+Xcopy sum_ref outn outn vdd_copy 0 vbp vbpc settle tia_aux
 Vcorr corr sum 0
-Xservo outp outn corr vdd_servo 0 vbn settle servo
+Xservo outp outn corr vdd_servo 0 vbn settle settle servo
 
 .control
 save v(outp) v(outn) v(sum) v(xservo.vint) i(vaux) i(vservo) i(vcorr)

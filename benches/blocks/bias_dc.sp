@@ -3,13 +3,12 @@ bias_cgm operating point
 
 vdd vdd 0 {vdd}
 vload vddl 0 {vdd}
-xdut vdd 0 vbp vbpc vbnc vbn settle bias_cgm
+xdut vdd 0 vbp vbpc vbn boost settle fast bias_cgm
 
 * MIRROR LOADS
-* Unit devices under cascodes from vbnc and vbpc, as the blocks mirror them.
+* A unit NMOS, and a unit PMOS under a cascode from vbpc, as the blocks mirror them.
 vmeasn sinkn 0 {vdd/2}
-XMCN sinkn vbnc tailn 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMLN tailn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLN sinkn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vmeasp sourcep 0 {vdd/2}
 XMCP sourcep vbpc tailp vddl sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMLP tailp vbp vddl vddl sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
@@ -20,7 +19,6 @@ op
 let vbn_v = v(vbn)
 let vbp_v = v(vbp)
 let vsgp_v = v(vdd) - v(vbp)
-let vbnc_v = v(vbnc)
 let vbpc_v = v(vbpc)
 let vdd_minus_vbpc_v = v(vdd) - v(vbpc)
 let ibn_ua = -i(vmeasn) * 1e6
@@ -35,7 +33,6 @@ let idd_ua = -i(vdd) * 1e6
 echo "vbn_v = $&vbn_v"
 echo "vbp_v = $&vbp_v"
 echo "vsgp_v = $&vsgp_v"
-echo "vbnc_v = $&vbnc_v"
 echo "vbpc_v = $&vbpc_v"
 echo "vdd_minus_vbpc_v = $&vdd_minus_vbpc_v"
 echo "ibn_ua = $&ibn_ua"

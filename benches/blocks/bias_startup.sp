@@ -4,26 +4,24 @@ bias_cgm start-up on a 1 us supply ramp
 * SUPPLIES
 vdd vdd 0 pwl(0 0 1u {vdd})
 vload vddl 0 pwl(0 0 1u {vdd})
-xdut vdd 0 vbp vbpc vbnc vbn settle bias_cgm
+xdut vdd 0 vbp vbpc vbn boost settle fast bias_cgm
 
 * MIRROR LOADS
 vmeasn sinkn 0 {vdd/2}
-XMCN sinkn vbnc tailn 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMLN tailn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMLN sinkn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 vmeasp sourcep 0 {vdd/2}
 XMCP sourcep vbpc tailp vddl sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMLP tailp vbp vddl vddl sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
 * GATE LOADS
 * Kit MOS gates at about 10.8 fF/um^2 in inversion. 20 pF on vbp, 5 pF on vbn,
-* 2 pF on each cascode line and 3 pF of NMOS and PMOS switch gates on settle.
+* 2 pF on the cascode line and 3 pF of NMOS and PMOS switch gates on settle.
 XGP1 vddl vbp vddl vddl sg13_lv_pmos w=50u l=9.3u ng=5 ad=6.8p as=10.2p pd=41.36u ps=62.04u
 XGP2 vddl vbp vddl vddl sg13_lv_pmos w=50u l=9.3u ng=5 ad=6.8p as=10.2p pd=41.36u ps=62.04u
 XGP3 vddl vbp vddl vddl sg13_lv_pmos w=50u l=9.3u ng=5 ad=6.8p as=10.2p pd=41.36u ps=62.04u
 XGP4 vddl vbp vddl vddl sg13_lv_pmos w=50u l=9.3u ng=5 ad=6.8p as=10.2p pd=41.36u ps=62.04u
 XGN1 0 vbn 0 0 sg13_lv_nmos w=50u l=9.3u ng=5 ad=6.8p as=10.2p pd=41.36u ps=62.04u
 XGPC vddl vbpc vddl vddl sg13_lv_pmos w=20u l=9.3u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
-XGNC 0 vbnc 0 0 sg13_lv_nmos w=20u l=9.3u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
 XGSN 0 settle 0 0 sg13_lv_nmos w=15u l=9.3u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u
 XGSP vddl settle vddl vddl sg13_lv_pmos w=15u l=9.3u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u
 

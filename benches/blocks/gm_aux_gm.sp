@@ -9,8 +9,6 @@ Vmeas vdd vdut 0
 * ideal currents into reference diodes, standing in for bias_cgm
 Ibp vbp 0 10u
 XMFP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-Ibnc vdd vbnc 10u
-XMFNC vbnc vbnc 0 0 sg13_lv_nmos w=1u l=4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 Ibpc vbpc 0 10u
 XMFPC vbpc vbpc vdd vdd sg13_lv_pmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 Vsettle settle 0 dc 0
@@ -35,7 +33,7 @@ XDUT in ref sum vdut 0 vbp settle gm_aux
 * LOAD
 * tia_aux holds sum at its input level, and the ammeter gives the current drawn from sum
 Vsum sumload sum 0
-Xload sumload outp outp vdd 0 vbp vbpc vbnc settle tia_aux
+Xload sumload outp outp vdd 0 vbp vbpc settle tia_aux
 Cload outp 0 1p
 
 .control

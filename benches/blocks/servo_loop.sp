@@ -14,8 +14,6 @@ Ibn vdd vbn 10u
 XDN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Ibpc vbpc 0 10u
 XDPC vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Ibnc vdd vbnc 10u
-XDNC vbnc vbnc 0 0 sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Vsettle settle 0 {vdd*high}
 
 * SOURCES AND LOADS
@@ -30,9 +28,9 @@ Cload_p outp 0 1p
 Cload_n outn 0 1p
 
 * BLOCKS
-Xaux sum outp outp vdd 0 vbp vbpc vbnc settle tia_aux
-Xcopy sum_ref outn outn vdd 0 vbp vbpc vbnc settle tia_aux
-Xservo outp outn corr vdd 0 vbn settle servo
+Xaux sum outp outp vdd 0 vbp vbpc settle tia_aux
+Xcopy sum_ref outn outn vdd 0 vbp vbpc settle tia_aux
+Xservo outp outn corr vdd 0 vbn settle settle servo
 
 * BREAK
 * corr returns the loop, so the probe runs from corr into sum

@@ -9,7 +9,6 @@ ibn vdd vbn 10u
 XMBN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 ibp vbp 0 10u
 XMBP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-vbnc vbnc 0 0.65
 vbpc vbpc 0 {vdd-0.75}
 vsettle settle 0 pwl(0 {vdd} 2u {vdd} 2.01u 0)
 
@@ -19,7 +18,7 @@ cdet in 0 10p
 * gate load of gm_aux and dc_replica estimated
 cgm in 0 3p
 
-xdut in outn outn vdd 0 vbp vbpc vbnc settle tia_main
+xdut in outn outn vdd 0 vbp vbpc settle tia_main
 cload outn 0 1p
 
 .option method=gear reltol=1e-4

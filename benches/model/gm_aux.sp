@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 * BIAS
 * settle held low as after start-up, bias_cgm's own output too, since a plain operating point
 * can leave its timer latch in either state
-xbias vdd 0 vbp vbpc vbnc vbn settle bias_cgm
+xbias vdd 0 vbp vbpc vbn settle settle settle bias_cgm
 vsettle settle 0 0
 
 * REFERENCE AND INPUT
@@ -18,7 +18,7 @@ cin src in 1
 
 * SUM AT ITS LEVEL
 * a tia_aux with an AC-grounded input gives the level, and vsum holds sum there with no noise
-xlevel lev levout levout vdd 0 vbp vbpc vbnc settle tia_aux
+xlevel lev levout levout vdd 0 vbp vbpc settle tia_aux
 clev lev 0 1
 esum sumx 0 lev 0 1
 vsum sumx sum dc 0 ac 0

@@ -6,7 +6,7 @@ vdd vdd 0 {vdd}
 * BIAS
 * settle held low as after start-up, bias_cgm's own output too, since a plain operating point
 * can leave its timer latch in either state
-xbias vdd 0 vbp vbpc vbnc vbn settle bias_cgm
+xbias vdd 0 vbp vbpc vbn settle settle settle bias_cgm
 vsettle settle 0 0
 
 * INPUT
@@ -16,7 +16,7 @@ cin src in 1
 
 * LOOP BREAK
 * The inductor closes the loop at DC only. vfb drives fb for the feedback admittance.
-xdut in out fb vdd 0 vbp vbpc vbnc settle STAGE
+xdut in out fb vdd 0 vbp vbpc settle STAGE
 lbreak out fb 1k
 vfb fb fbc dc 0 ac 0
 cbreak fbc 0 1
