@@ -6,6 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools"))
 from netlist import read_subckt  # noqa: E402
 from parts import Canvas, Row, centroid, snap, trunk  # noqa: E402
 

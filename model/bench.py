@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from layout.netlist import value
+from tools.netlist import value
 from model.channel import Channel, peak
 from model.errors import offset
 from model.params import ParameterError, fit_flicker, fit_integrator, read_figures, read_spectrum
@@ -18,7 +18,8 @@ STAGE = ["a0", "fa_hz", "ctot_f", "rf_ohm", "cf_f", "level_per_vt_xmn1", "level_
 GM = ["gm_s", "cin_f", "cout_f", "op_idc_ua", "level_per_vt_xmn", "level_per_vt_xmp", "level_per_vt_xmpc"]
 SERVO = ["gs_1k_s", "gs_10k_s", "cout_f", "op_corr_ua", "op_balance_mv", "i_tail_ua", "i_sink_ua",
          "offset_per_vt_xm1a", "offset_per_vt_xm1b", "offset_per_vt_xm2a", "offset_per_vt_xm2b",
-         "offset_per_vt_xm3", "offset_per_vt_xm4"]
+         "offset_per_vt_xm3", "offset_per_vt_xm4",
+         "gm_a_s", "gm_b_s", "gm_t_s", "gm_sink_s", "gm_f_s", "gm_fb_s", "rt_ohm", "rs_ohm"]
 
 # fit bands: where each source reaches the output
 STAGE_FIT_HZ = (3e4, 3e7)

@@ -2,7 +2,7 @@ import math
 import os
 import re
 
-from layout.netlist import read_subckt
+from tools.netlist import read_subckt
 from model.params import ParameterError
 
 MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"

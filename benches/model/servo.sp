@@ -48,6 +48,25 @@ let i_sink_ua = 1e6*abs(@n.xdut.xms.nsg13_lv_nmos[ids])
 echo "i_tail_ua = $&i_tail_ua"
 echo "i_sink_ua = $&i_sink_ua"
 
+* STEERING
+* small-signal figures for the start-up release budget
+let gm_a_s = @n.xdut.xma.nsg13_lv_pmos[gm]
+let gm_b_s = @n.xdut.xmb.nsg13_lv_pmos[gm]
+let gm_t_s = @n.xdut.xmt.nsg13_lv_pmos[gm]
+let gm_sink_s = @n.xdut.xms.nsg13_lv_nmos[gm]
+let gm_f_s = @n.xdut.xmf.nsg13_lv_nmos[gm]
+let gm_fb_s = @n.xdut.xmfb.nsg13_lv_nmos[gm]
+let rt_ohm = (v(vdd) - v(xdut.st))/abs(@n.xdut.xmt.nsg13_lv_pmos[ids])
+let rs_ohm = v(xdut.ss)/abs(@n.xdut.xms.nsg13_lv_nmos[ids])
+echo "gm_a_s = $&gm_a_s"
+echo "gm_b_s = $&gm_b_s"
+echo "gm_t_s = $&gm_t_s"
+echo "gm_sink_s = $&gm_sink_s"
+echo "gm_f_s = $&gm_f_s"
+echo "gm_fb_s = $&gm_fb_s"
+echo "rt_ohm = $&rt_ohm"
+echo "rs_ohm = $&rs_ohm"
+
 * OFFSET SENSITIVITY
 * shift of outp - outn at balance for 1 mV on the threshold of each input and mirror device
 alter @n.xdut.xm1a.nsg13_lv_nmos[delvto] = 1m

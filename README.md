@@ -78,7 +78,7 @@ On a clean clone of commit 18f0328 with an empty HOME, `bash .ci/run` passed in 
 | `make test` | `make unit`, `make rules`, then `make signoff`; this is what CI runs |
 | `make lock` | copies the locked limits from `../shared/lock` |
 
-A wrong `CORNER` or `BRANCH` stops with the list of valid values. The model needs numpy and scipy, which `.ci/run` installs, and `make plots` needs matplotlib as well (`python3 -m pip install matplotlib`), which CI does not use.
+A wrong `CORNER` or `BRANCH` stops with the list of valid values. The model needs numpy and scipy and `make plots` needs matplotlib. `.ci/run` installs all three, and a unit test runs the plot script on a small recorded case.
 
 ## Layout of the tree
 
@@ -91,7 +91,7 @@ A wrong `CORNER` or `BRANCH` stops with the list of valid values. The model need
 | `benches/model/` | the model's block testbenches and its whole-circuit noise testbench |
 | `model/` | the Python model of noise and errors, `make budget`'s table and the analysis of snr_gain |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tools/` | the noise and pulse reports behind `make noise` and `make pulse`, the own rule script, and the generators of the plots and the datasheet |
+| `tools/` | the noise and pulse reports behind `make noise` and `make pulse`, the own rule script, the netlist reader that the model and the layout script share, and the generators of the plots and the datasheet |
 | `tests/` | unit tests, their cases, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, model note, design review table, design failures, the crossings and the plots |
 
