@@ -7,7 +7,7 @@ BRANCHES := full main aux
 DESIGN := benches/design.toml
 SIM = build/signoff/design.sim
 
-.PHONY: pulse noise plots budget datasheet test check-corner check-branch unit signoff lock
+.PHONY: pulse noise plots budget release datasheet test check-corner check-branch unit signoff lock
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER=$(CORNER) is not a corner; use one of: $(CORNERS)" >&2; exit 2;; esac
@@ -38,6 +38,13 @@ budget: check-corner
 	@mkdir -p build
 	-signoff sim $(DESIGN) model --corner $(CORNER) > build/budget.$(CORNER).log 2>&1
 	$(PYTHON) -m model.budget $(SIM).model/spec/model/$(CORNER)/model.json
+
+# The model at the three corners, then each slow node's share of the start-up release budget,
+# which the startup testbench includes
+release:
+	@mkdir -p build
+	-signoff sim $(DESIGN) model --corner typ,slow,fast -j 2 > build/release.log 2>&1
+	$(PYTHON) -m model.release $(foreach c,$(CORNERS),$(SIM).model/spec/model/$(c)/model.json)
 
 # from the last whole make signoff, whose folders it reads
 datasheet: plots

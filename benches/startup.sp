@@ -1,10 +1,15 @@
-onechannel-tia start-up on a 1 us supply ramp, matched and with the replica skewed by plus and minus 3 sigma
+onechannel-tia start-up on a 1 us supply ramp, matched and with the replica skewed by plus and minus 3 sigma, then on 10 and 100 us ramps
 .include ../cells/onechannel_tia.spice
 
 * SUPPLY
-* 1 us ramp. The points every 10 ns from 1.4 to 2.9 us change nothing but hold the steps of the long run
-* short while settle falls, where steps of up to 0.25 us stopped on too small a timestep at node in.
-vdd vdd 0 pwl(0 0 1u {vdd} 1.40u {vdd} 1.41u {vdd} 1.42u {vdd} 1.43u {vdd} 1.44u {vdd} 1.45u {vdd} 1.46u {vdd} 1.47u {vdd} 1.48u {vdd} 1.49u {vdd} 1.50u {vdd} 1.51u {vdd} 1.52u {vdd} 1.53u {vdd} 1.54u {vdd} 1.55u {vdd} 1.56u {vdd} 1.57u {vdd} 1.58u {vdd} 1.59u {vdd} 1.60u {vdd} 1.61u {vdd} 1.62u {vdd} 1.63u {vdd} 1.64u {vdd} 1.65u {vdd} 1.66u {vdd} 1.67u {vdd} 1.68u {vdd} 1.69u {vdd} 1.70u {vdd} 1.71u {vdd} 1.72u {vdd} 1.73u {vdd} 1.74u {vdd} 1.75u {vdd} 1.76u {vdd} 1.77u {vdd} 1.78u {vdd} 1.79u {vdd} 1.80u {vdd} 1.81u {vdd} 1.82u {vdd} 1.83u {vdd} 1.84u {vdd} 1.85u {vdd} 1.86u {vdd} 1.87u {vdd} 1.88u {vdd} 1.89u {vdd} 1.90u {vdd} 1.91u {vdd} 1.92u {vdd} 1.93u {vdd} 1.94u {vdd} 1.95u {vdd} 1.96u {vdd} 1.97u {vdd} 1.98u {vdd} 1.99u {vdd} 2.00u {vdd} 2.01u {vdd} 2.02u {vdd} 2.03u {vdd} 2.04u {vdd} 2.05u {vdd} 2.06u {vdd} 2.07u {vdd} 2.08u {vdd} 2.09u {vdd} 2.10u {vdd} 2.11u {vdd} 2.12u {vdd} 2.13u {vdd} 2.14u {vdd} 2.15u {vdd} 2.16u {vdd} 2.17u {vdd} 2.18u {vdd} 2.19u {vdd} 2.20u {vdd} 2.21u {vdd} 2.22u {vdd} 2.23u {vdd} 2.24u {vdd} 2.25u {vdd} 2.26u {vdd} 2.27u {vdd} 2.28u {vdd} 2.29u {vdd} 2.30u {vdd} 2.31u {vdd} 2.32u {vdd} 2.33u {vdd} 2.34u {vdd} 2.35u {vdd} 2.36u {vdd} 2.37u {vdd} 2.38u {vdd} 2.39u {vdd} 2.40u {vdd} 2.41u {vdd} 2.42u {vdd} 2.43u {vdd} 2.44u {vdd} 2.45u {vdd} 2.46u {vdd} 2.47u {vdd} 2.48u {vdd} 2.49u {vdd} 2.50u {vdd} 2.51u {vdd} 2.52u {vdd} 2.53u {vdd} 2.54u {vdd} 2.55u {vdd} 2.56u {vdd} 2.57u {vdd} 2.58u {vdd} 2.59u {vdd} 2.60u {vdd} 2.61u {vdd} 2.62u {vdd} 2.63u {vdd} 2.64u {vdd} 2.65u {vdd} 2.66u {vdd} 2.67u {vdd} 2.68u {vdd} 2.69u {vdd} 2.70u {vdd} 2.71u {vdd} 2.72u {vdd} 2.73u {vdd} 2.74u {vdd} 2.75u {vdd} 2.76u {vdd} 2.77u {vdd} 2.78u {vdd} 2.79u {vdd} 2.80u {vdd} 2.81u {vdd} 2.82u {vdd} 2.83u {vdd} 2.84u {vdd} 2.85u {vdd} 2.86u {vdd} 2.87u {vdd} 2.88u {vdd} 2.89u {vdd} 2.90u {vdd})
+* A ramp of tramp, 1 us for the startup rows. The points every 10 ns from 0.4 to 1.9 us after the ramp
+* change nothing but hold the steps of the long run short while settle falls, where steps of up to
+* 0.25 us stopped on too small a timestep at node in.
+.param tramp=1u
+vdd vdd 0 pwl(0 0 {tramp} {vdd} {tramp+0.40u} {vdd} {tramp+0.41u} {vdd} {tramp+0.42u} {vdd} {tramp+0.43u} {vdd} {tramp+0.44u} {vdd} {tramp+0.45u} {vdd} {tramp+0.46u} {vdd} {tramp+0.47u} {vdd} {tramp+0.48u} {vdd} {tramp+0.49u} {vdd} {tramp+0.50u} {vdd} {tramp+0.51u} {vdd} {tramp+0.52u} {vdd} {tramp+0.53u} {vdd} {tramp+0.54u} {vdd} {tramp+0.55u} {vdd} {tramp+0.56u} {vdd} {tramp+0.57u} {vdd} {tramp+0.58u} {vdd} {tramp+0.59u} {vdd} {tramp+0.60u} {vdd} {tramp+0.61u} {vdd} {tramp+0.62u} {vdd} {tramp+0.63u} {vdd} {tramp+0.64u} {vdd} {tramp+0.65u} {vdd} {tramp+0.66u} {vdd} {tramp+0.67u} {vdd} {tramp+0.68u} {vdd} {tramp+0.69u} {vdd} {tramp+0.70u} {vdd} {tramp+0.71u} {vdd} {tramp+0.72u} {vdd} {tramp+0.73u} {vdd} {tramp+0.74u} {vdd} {tramp+0.75u} {vdd} {tramp+0.76u} {vdd} {tramp+0.77u} {vdd} {tramp+0.78u} {vdd} {tramp+0.79u} {vdd} {tramp+0.80u} {vdd} {tramp+0.81u} {vdd} {tramp+0.82u} {vdd} {tramp+0.83u} {vdd} {tramp+0.84u} {vdd} {tramp+0.85u} {vdd} {tramp+0.86u} {vdd} {tramp+0.87u} {vdd} {tramp+0.88u} {vdd} {tramp+0.89u} {vdd} {tramp+0.90u} {vdd} {tramp+0.91u} {vdd} {tramp+0.92u} {vdd} {tramp+0.93u} {vdd} {tramp+0.94u} {vdd} {tramp+0.95u} {vdd} {tramp+0.96u} {vdd} {tramp+0.97u} {vdd} {tramp+0.98u} {vdd} {tramp+0.99u} {vdd} {tramp+1.00u} {vdd} {tramp+1.01u} {vdd} {tramp+1.02u} {vdd} {tramp+1.03u} {vdd} {tramp+1.04u} {vdd} {tramp+1.05u} {vdd} {tramp+1.06u} {vdd} {tramp+1.07u} {vdd} {tramp+1.08u} {vdd} {tramp+1.09u} {vdd} {tramp+1.10u} {vdd} {tramp+1.11u} {vdd} {tramp+1.12u} {vdd} {tramp+1.13u} {vdd} {tramp+1.14u} {vdd} {tramp+1.15u} {vdd} {tramp+1.16u} {vdd} {tramp+1.17u} {vdd} {tramp+1.18u} {vdd} {tramp+1.19u} {vdd} {tramp+1.20u} {vdd} {tramp+1.21u} {vdd} {tramp+1.22u} {vdd} {tramp+1.23u} {vdd} {tramp+1.24u} {vdd} {tramp+1.25u} {vdd} {tramp+1.26u} {vdd} {tramp+1.27u} {vdd} {tramp+1.28u} {vdd} {tramp+1.29u} {vdd} {tramp+1.30u} {vdd} {tramp+1.31u} {vdd} {tramp+1.32u} {vdd} {tramp+1.33u} {vdd} {tramp+1.34u} {vdd} {tramp+1.35u} {vdd} {tramp+1.36u} {vdd} {tramp+1.37u} {vdd} {tramp+1.38u} {vdd} {tramp+1.39u} {vdd} {tramp+1.40u} {vdd} {tramp+1.41u} {vdd} {tramp+1.42u} {vdd} {tramp+1.43u} {vdd} {tramp+1.44u} {vdd} {tramp+1.45u} {vdd} {tramp+1.46u} {vdd} {tramp+1.47u} {vdd} {tramp+1.48u} {vdd} {tramp+1.49u} {vdd} {tramp+1.50u} {vdd} {tramp+1.51u} {vdd} {tramp+1.52u} {vdd} {tramp+1.53u} {vdd} {tramp+1.54u} {vdd} {tramp+1.55u} {vdd} {tramp+1.56u} {vdd} {tramp+1.57u} {vdd} {tramp+1.58u} {vdd} {tramp+1.59u} {vdd} {tramp+1.60u} {vdd} {tramp+1.61u} {vdd} {tramp+1.62u} {vdd} {tramp+1.63u} {vdd} {tramp+1.64u} {vdd} {tramp+1.65u} {vdd} {tramp+1.66u} {vdd} {tramp+1.67u} {vdd} {tramp+1.68u} {vdd} {tramp+1.69u} {vdd} {tramp+1.70u} {vdd} {tramp+1.71u} {vdd} {tramp+1.72u} {vdd} {tramp+1.73u} {vdd} {tramp+1.74u} {vdd} {tramp+1.75u} {vdd} {tramp+1.76u} {vdd} {tramp+1.77u} {vdd} {tramp+1.78u} {vdd} {tramp+1.79u} {vdd} {tramp+1.80u} {vdd} {tramp+1.81u} {vdd} {tramp+1.82u} {vdd} {tramp+1.83u} {vdd} {tramp+1.84u} {vdd} {tramp+1.85u} {vdd} {tramp+1.86u} {vdd} {tramp+1.87u} {vdd} {tramp+1.88u} {vdd} {tramp+1.89u} {vdd} {tramp+1.90u} {vdd})
+
+* RELEASE BUDGET
+.include release_budget.inc
 
 * DETECTOR, IDLE
 idet 0 in 0
@@ -25,8 +30,34 @@ cloadn outn 0 1p
 * bias references, every block's bias-fed branch, the tia_aux output branch, the servo's steered branches,
 * and gm_aux's supply and return
 set branches = ( @n.xdut.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp6.nsg13_lv_pmos[ids] @n.xdut.xbias.xmn8.nsg13_lv_nmos[ids] @n.xdut.xmain.xmp1.nsg13_lv_pmos[ids] @n.xdut.xmain.xmn1.nsg13_lv_nmos[ids] @n.xdut.xreplica.xmp.nsg13_lv_pmos[ids] @n.xdut.xaux.xmp1.nsg13_lv_pmos[ids] @n.xdut.xaux.xmn1.nsg13_lv_nmos[ids] @n.xdut.xservo.xmpr.nsg13_lv_pmos[ids] @n.xdut.xservo.xmpn.nsg13_lv_pmos[ids] @n.xdut.xservo.xmrf.nsg13_lv_pmos[ids] @n.xdut.xservo.xmfb.nsg13_lv_nmos[ids] @n.xdut.xservo.xmti.nsg13_lv_nmos[ids] @n.xdut.xservo.xmt.nsg13_lv_pmos[ids] @n.xdut.xservo.xma.nsg13_lv_pmos[ids] @n.xdut.xservo.xmb.nsg13_lv_pmos[ids] @n.xdut.xservo.xms.nsg13_lv_nmos[ids] i(vgmp) i(vgmn) )
-* nodes behind megohm feeds and filters, and the servo integrator
-set slownodes = ( xdut.xmain.gp xdut.xgm.gpi xdut.xgm.gr xdut.xaux.pg xdut.ref xdut.xservo.vbnl xdut.xservo.vrefl xdut.xservo.prefl xdut.xservo.nrefl xdut.xservo.vint xdut.vbpc xdut.vbp )
+* nodes behind megohm feeds and filters, and the servo integrator; the budget's nodes first, in the
+* order of the release budget, where in stands for in against ref
+set slownodes = ( in xdut.xgm.gpi xdut.xmain.gp xdut.xaux.pg xdut.xservo.vint xdut.xservo.vbnl xdut.xservo.vrefl xdut.xservo.prefl xdut.xservo.nrefl xdut.ref xdut.xgm.gr xdut.vbpc xdut.vbp )
+set budgetnodes = 9
+
+* each node's sensitivity in uA per mV and its share in mV, from the include
+let sens = vector(9)
+let share = vector(9)
+let sens[0] = sens_inref
+let sens[1] = sens_gpi
+let sens[2] = sens_gp
+let sens[3] = sens_pg
+let sens[4] = sens_vint
+let sens[5] = sens_vbnl
+let sens[6] = sens_vrefl
+let sens[7] = sens_prefl
+let sens[8] = sens_nrefl
+let share[0] = share_inref
+let share[1] = share_gpi
+let share[2] = share_gp
+let share[3] = share_pg
+let share[4] = share_vint
+let share[5] = share_vbnl
+let share[6] = share_vrefl
+let share[7] = share_prefl
+let share[8] = share_nrefl
+let band = release_band_ua
+set budgetplot = $curplot
 
 * CASES
 * Matched first, then the threshold of the replica's input NMOS moved by plus and minus 6.7 mV, which
@@ -37,9 +68,10 @@ set slownodes = ( xdut.xmain.gp xdut.xgm.gpi xdut.xgm.gr xdut.xaux.pg xdut.ref x
 * which drops the saves.
 set overall = 0
 set skewfigure = 1
+set matchedfigure = 0
 foreach skew 0 0.0067 -0.0067
 reset
-save v(vdd) i(vdd) v(settle)
+save v(vdd) i(vdd) v(settle) v(fast)
 foreach b $branches
   save {$b}
 end
@@ -98,13 +130,19 @@ if worst_drift gt 0.002
   echo "a branch still drifts at 5 ms, no figure"
   set figure = 0
 end
+if $skew eq 0
+  set matchedplot = $longplot
+  set matchedfigure = $figure
+end
 
 * RAMP
 tran 1n 5u 0 2n uic
 let halfvdd = {$longplot}.vfinal/2
 meas tran tfall when v(settle)=halfvdd fall=last
+meas tran tfast when v(fast)=halfvdd fall=last
 let settle_fall_us = tfall*1e6
-echo "case $skew: settle falls at $&settle_fall_us us"
+let fast_fall_us = tfast*1e6
+echo "case $skew: settle falls at $&settle_fall_us us, fast at $&fast_fall_us us"
 let worst = 0
 let lastpoint = length(time) - 1
 let k = 0
@@ -126,18 +164,61 @@ foreach b $branches
 end
 
 * RELEASE BUDGET
-* each slow node 0.1 us after the fall of settle, once the switches have opened, and 2 us after the
-* ramp, against its value at 5 ms
-let treleased = tfall + 0.1u
+* Each slow node 0.1 us after its release, once the switches have opened, and 2 us after the ramp,
+* against its value at 5 ms. Gates and filters are released when settle falls, vint when fast falls.
+* A node's part of the band is its sensitivity times its error; the parts add.
+let spent_release = 0
+let spent_end = 0
 let j = 0
 foreach n $slownodes
-  meas tran atfall find v($n) at=treleased
+  if j lt $budgetnodes
+    if j eq 4
+      let treleased = tfast + 0.1u
+    else
+      let treleased = tfall + 0.1u
+    end
+  else
+    let treleased = tfall + 0.1u
+  end
+  meas tran atrelease find v($n) at=treleased
   meas tran atend find v($n) at=3u
-  let fall_mv = (atfall - {$longplot}.nodefinals[j])*1e3
+  let release_mv = (atrelease - {$longplot}.nodefinals[j])*1e3
   let end_mv = (atend - {$longplot}.nodefinals[j])*1e3
-  echo "case $skew: release $n error $&fall_mv mV 0.1 us after the fall of settle, $&end_mv mV at 3 us"
+  if j eq 0
+    * in against ref, ref being the tenth node
+    meas tran refrelease find v(xdut.ref) at=treleased
+    meas tran refend find v(xdut.ref) at=3u
+    let release_mv = release_mv - (refrelease - {$longplot}.nodefinals[9])*1e3
+    let end_mv = end_mv - (refend - {$longplot}.nodefinals[9])*1e3
+  end
+  if j lt $budgetnodes
+    let node_sens = {$budgetplot}.sens[j]
+    let node_share = {$budgetplot}.share[j]
+    let spent_release = spent_release + node_sens*abs(release_mv)
+    let spent_end = spent_end + node_sens*abs(end_mv)
+    echo "case $skew: release $n error $&release_mv mV 0.1 us after its release, $&end_mv mV at 3 us, share $&node_share mV at $&node_sens uA per mV"
+  else
+    echo "case $skew: release $n error $&release_mv mV 0.1 us after the fall of settle, $&end_mv mV at 3 us, no share"
+  end
   let j = j + 1
 end
+let band_ua = {$budgetplot}.band
+echo "case $skew: release budget, sum of the parts $&spent_release uA 0.1 us after release and $&spent_end uA at 3 us, against a band of $&band_ua uA"
+* The sum takes each part with its worst sign and counts gp's error twice, through gp and through in,
+* so it bounds the steered branches from above. Their own errors at the same times stand beside it.
+let tfastlate = tfast + 0.1u
+meas tran arelease find @n.xdut.xservo.xma.nsg13_lv_pmos[ids] at=tfastlate
+meas tran aend find @n.xdut.xservo.xma.nsg13_lv_pmos[ids] at=3u
+meas tran brelease find @n.xdut.xservo.xmb.nsg13_lv_pmos[ids] at=tfastlate
+meas tran bend find @n.xdut.xservo.xmb.nsg13_lv_pmos[ids] at=3u
+let a_release_ua = (arelease - {$longplot}.finals[15])*1e6
+let a_end_ua = (aend - {$longplot}.finals[15])*1e6
+let b_release_ua = (brelease - {$longplot}.finals[16])*1e6
+let b_end_ua = (bend - {$longplot}.finals[16])*1e6
+let a_band_ua = 0.02*abs({$longplot}.finals[15])*1e6
+let b_band_ua = 0.02*abs({$longplot}.finals[16])*1e6
+echo "case $skew: steered branch XMA off by $&a_release_ua uA 0.1 us after fast falls and $&a_end_ua uA at 3 us, 2% is $&a_band_ua uA"
+echo "case $skew: steered branch XMB off by $&b_release_ua uA 0.1 us after fast falls and $&b_end_ua uA at 3 us, 2% is $&b_band_ua uA"
 
 if $skew eq 0
   if $figure eq 1
@@ -159,5 +240,58 @@ if $skewfigure eq 1
   let skew_settle_us = $overall
   echo "skew_settle_us = $&skew_settle_us"
 end
+
+* SLOWER RAMPS
+* Matched, against the final currents of the matched 1 us case. Every branch is timed from the end of
+* the ramp. One still outside 2% at the end of the run gives the run's length after the ramp, which
+* fails the row, and says so.
+foreach ramp 10e-6 100e-6
+alterparam tramp = $ramp
+reset
+alter @n.xdut.xreplica.xmn.nsg13_lv_nmos[delvto] = 0
+save v(vdd) v(settle) v(fast)
+foreach b $branches
+  save {$b}
+end
+let tstop = $ramp + 5e-6
+tran 2n $&tstop 0 20n uic
+* vectors of the new plot
+let rampend = $ramp
+let ramp_us = rampend*1e6
+let tstop = rampend + 5e-6
+let halfvdd = {$matchedplot}.vfinal/2
+meas tran ramp_tfall when v(settle)=halfvdd fall=last
+meas tran ramp_tfast when v(fast)=halfvdd fall=last
+let settle_after_us = (ramp_tfall - rampend)*1e6
+let fast_after_us = (ramp_tfast - rampend)*1e6
+echo "ramp $&ramp_us us: settle falls $&settle_after_us us and fast $&fast_after_us us after the end of the ramp"
+let worst = 0
+let lastpoint = length(time) - 1
+let k = 0
+foreach b $branches
+  let current = {$b}
+  let late = time * (abs(current/{$matchedplot}.finals[k] - 1) gt 0.02)
+  let settle_branch = (vecmax(late) - rampend)*1e6
+  let enderror = abs(current[lastpoint]/{$matchedplot}.finals[k] - 1)
+  if enderror gt 0.02
+    let settle_branch = (tstop - rampend)*1e6
+    echo "ramp $&ramp_us us: branch $b still outside 2% at the end of the run"
+  end
+  echo "ramp $&ramp_us us: branch $b last outside 2% at the ramp's end + $&settle_branch us"
+  if settle_branch gt worst
+    let worst = settle_branch
+  end
+  let k = k + 1
+end
+if $matchedfigure eq 1
+  let ramp_settle_us = worst
+  if rampend lt 50e-6
+    echo "ramp10_settle_us = $&ramp_settle_us"
+  else
+    echo "ramp100_settle_us = $&ramp_settle_us"
+  end
+end
+end
+alterparam tramp = 1e-6
 .endc
 .end
