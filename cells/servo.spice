@@ -1,28 +1,34 @@
 .subckt servo outp outn corr vdd vss vbn settle fast
 
 * LOCAL DEGENERATED REFERENCE
-* 20 uA a branch, so that pref and nref settle within the settle interval with their filters attached
-XMNR pref vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMPR pref pref spr vdd sg13_lv_pmos w=20u l=1u ng=4 as=4.25p ad=3.4p ps=25.7u pd=20.7u
+* 40 uA in the tail's diode, so that pref settles within the settle interval with 22 pF on it.
+* At 20 uA pref was still 0.16 mV off when settle fell.
+XMNR1 pref vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNR2 pref vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPR pref pref spr vdd sg13_lv_pmos w=40u l=1u ng=8 as=8.5p ad=6.8p ps=51.4u pd=41.4u
 * 60 mV of degeneration
-XRPR vdd spr vss rppd w=4u l=46.2u b=0
+XRPR vdd spr vss rppd w=8u l=46.2u b=0
+* 20 uA sink reference
 XMPN nref pref spn vdd sg13_lv_pmos w=20u l=1u ng=4 as=4.25p ad=3.4p ps=25.7u pd=20.7u
 XRPN vdd spn vss rppd w=4u l=46.2u b=0
 XMND nref nref snd vss sg13_lv_nmos w=8u l=1u ng=4 as=1.7p ad=1.36p ps=10.7u pd=8.68u
 XRND snd vss vss rppd w=4u l=46.2u b=0
 
 * VBN FILTER
-* The bias core's noise on vbn reached corr through the level shifter and the integrator tails.
-* 4.4 MOhm and 2.7 pF, a 13 kHz pole, shorted while settle is high. 11 pF to vdd dragged vbn
-* 140 mV high during the ramp, which upset the fast acquisition.
+* The bias core's noise on vbn reached corr through the level shifter and the integrator tail.
+* 2.2 MOhm and 4.05 pF keep the R C^2 of the former 4.4 MOhm and 2.7 pF, and halve the drop of the
+* gates' current, 0.22 mV at fast with 4.4 MOhm. 11 pF to vdd dragged vbn 140 mV high during the ramp.
 XRBF1 vbn rbf1 vss rhigh w=0.5u l=400u b=0
-XRBF2 rbf1 rbf2 vss rhigh w=0.5u l=400u b=0
-XRBF3 rbf2 rbf3 vss rhigh w=0.5u l=400u b=0
-XRBF4 rbf3 vbnl vss rhigh w=0.5u l=400u b=0
+XRBF2 rbf1 vbnl vss rhigh w=0.5u l=400u b=0
 XCBF1 vbnl vss cap_cmim w=30u l=30u
 XCBF2 vbnl vss cap_cmim w=30u l=30u
-XMBFN vbnl settle vbn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.0p ad=1.36p ps=12.7u pd=8.68u
-XMBFP vbnl settleb vbn vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.1p ad=2.72p ps=25.0u pd=16.7u
+XCBF3 vbnl vss cap_cmim w=30u l=30u
+* precharge switch and half-size dummies
+* The 8 and 16 um switches left about 1 mV of channel charge on the filters when settle fell.
+XMBFN vbnl settle vbn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBFP vbnl settleb vbn vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMBDN vbnl settleb vbnl vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBDP vbnl settle vbnl vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * STEERING REFERENCE
 * Replica of a steering device at its balanced density, so the tail keeps 0.25 V
@@ -48,8 +54,11 @@ XCVF1 vrefl vss cap_cmim w=30u l=30u
 XCVF2 vrefl vss cap_cmim w=30u l=30u
 XCVF3 vrefl vss cap_cmim w=30u l=30u
 XCVF4 vrefl vss cap_cmim w=30u l=30u
-XMVFN vrefl settle vref vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.0p ad=1.36p ps=12.7u pd=8.68u
-XMVFP vrefl settleb vref vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.1p ad=2.72p ps=25.0u pd=16.7u
+* precharge switch and half-size dummies
+XMVFN vrefl settle vref vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMVFP vrefl settleb vref vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMVDN vrefl settleb vrefl vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMVDP vrefl settle vrefl vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * local settle inverter
 XMIN settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIP settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -59,28 +68,44 @@ XMIPF fastb fast vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 
 * TAIL REFERENCE FILTER
 * Filtered with the sink, so that the noise they share from vbn still cancels in corr.
-* 1.1 MOhm because the 360 um2 gate of XMT leaks near 1 nA, and 5.4 pF to vss.
-XRPF pref prefl vss rhigh w=0.5u l=400u b=0
+* The 360 um2 gate of XMT leaks 1.3 nA at fast, which dropped 1.45 mV across the former 1.1 MOhm.
+* 110 kOhm and 17.6 pF keep the R C^2 of 1.1 MOhm and 5.4 pF, and drop 0.15 mV.
+XRPF pref prefl vss rhigh w=0.5u l=40u b=0
 XCPF1 prefl vss cap_cmim w=30u l=30u
 XCPF2 prefl vss cap_cmim w=30u l=30u
 XCPF3 prefl vss cap_cmim w=30u l=30u
 XCPF4 prefl vss cap_cmim w=30u l=30u
-XMPFN prefl settle pref vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.0p ad=1.36p ps=12.7u pd=8.68u
-XMPFP prefl settleb pref vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.1p ad=2.72p ps=25.0u pd=16.7u
+XCPF5 prefl vss cap_cmim w=30u l=30u
+XCPF6 prefl vss cap_cmim w=30u l=30u
+XCPF7 prefl vss cap_cmim w=30u l=30u
+XCPF8 prefl vss cap_cmim w=30u l=30u
+XCPF9 prefl vss cap_cmim w=30u l=30u
+XCPF10 prefl vss cap_cmim w=30u l=30u
+XCPF11 prefl vss cap_cmim w=30u l=30u
+XCPF12 prefl vss cap_cmim w=30u l=30u
+XCPF13 prefl vss cap_cmim w=30u l=30u
+* precharge switch and half-size dummies
+XMPFN prefl settle pref vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMPFP prefl settleb pref vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMPDN prefl settleb prefl vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMPDP prefl settle prefl vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * SINK REFERENCE FILTER
-* XMPN and XRND reached corr through the sink. 4.4 MOhm and 2.7 pF to vdd, shorted while settle is high.
-XRNF1 nref rnf1 vss rhigh w=0.5u l=400u b=0
-XRNF2 rnf1 rnf2 vss rhigh w=0.5u l=400u b=0
-XRNF3 rnf2 rnf3 vss rhigh w=0.5u l=400u b=0
-XRNF4 rnf3 nrefl vss rhigh w=0.5u l=400u b=0
+* XMPN and XRND reached corr through the sink. 1.1 MOhm and 5.4 pF to vdd keep the R C^2 of the
+* former 4.4 MOhm and 2.7 pF, where the gate current of XMS dropped 0.35 mV at fast.
+XRNF nref nrefl vss rhigh w=0.5u l=400u b=0
 XCNF1 vdd nrefl cap_cmim w=30u l=30u
 XCNF2 vdd nrefl cap_cmim w=30u l=30u
-XMNFN nrefl settle nref vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.0p ad=1.36p ps=12.7u pd=8.68u
-XMNFP nrefl settleb nref vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.1p ad=2.72p ps=25.0u pd=16.7u
+XCNF3 vdd nrefl cap_cmim w=30u l=30u
+XCNF4 vdd nrefl cap_cmim w=30u l=30u
+* precharge switch and half-size dummies
+XMNFN nrefl settle nref vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNFP nrefl settleb nref vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMNDN nrefl settleb nrefl vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNDP nrefl settle nrefl vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * STEERED TAIL AND SINK
-* 360 uA tail, 18 times the reference
+* 360 uA tail, 9 times the reference
 XRT vdd st vss rppd w=20u l=12.6u b=0
 XMT tail prefl st vdd sg13_lv_pmos w=360u l=1u ng=72 as=62.9p ad=61.2p ps=395.2u pd=384.5u
 * gate low steers the tail into corr
@@ -103,10 +128,35 @@ XM4 vint mir vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=
 XMTI ti vbnl vss vss sg13_lv_nmos w=0.3u l=12u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * Second pair, on only while fast is high, for a 15 times faster loop
 * It has its own wide devices and tail, which leave headroom for 3 uA at the outp level.
-XM5 vint outp ti2 vss sg13_lv_nmos w=80u l=2u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
-XM6 mir outn ti2 vss sg13_lv_nmos w=80u l=2u ng=8 as=17p ad=13.6p ps=103.4u pd=82.72u
-XMTS ti2 vbnl tsw vss sg13_lv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMSW tsw fast vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Composite as well, with a long top, since fo sits at vint and fm 0.26 V lower. A plain 80u/2u pair
+* balanced 6 mV away from the normal pair, and a 160u/0.5u top still 2.3 mV at typ.
+XM5A f5 outp ti2 vss sg13_lv_nmos w=40u l=4u ng=4 as=8.5p ad=6.8p ps=51.4u pd=41.4u
+XM5B fo outp f5 vss sg13_lv_nmos w=320u l=1u ng=32 as=68p ad=54.4p ps=413.6u pd=330.9u
+XM6A f6 outn ti2 vss sg13_lv_nmos w=40u l=4u ng=4 as=8.5p ad=6.8p ps=51.4u pd=41.4u
+XM6B fm outn f6 vss sg13_lv_nmos w=320u l=1u ng=32 as=68p ad=54.4p ps=413.6u pd=330.9u
+* Its own mirror, so the end of fast mode leaves the current of XM3 and XM4 as it was.
+* Cutting 2 uA out of the shared mirror moved its gate 0.1 V and put 4 to 10 mV on vint.
+* Composite devices, a narrow bottom under a wide top, hold the bottom pair at equal drain voltages.
+* A plain 8u/4u mirror left the fast mode's balance 4.7 mV from the normal mode's, as vint sits 0.15 V
+* above the diode, which the normal mode then removed at 1.5 us per e-fold.
+XM7 fmb fm vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM9 fm fm fmb vdd sg13_lv_pmos w=40u l=1u ng=4 as=8.5p ad=6.8p ps=51.4u pd=41.4u
+XM8 fob fm vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM10 fo fm fob vdd sg13_lv_pmos w=40u l=1u ng=4 as=8.5p ad=6.8p ps=51.4u pd=41.4u
+* Tail from vbn, not vbnl, as its gate charge stepped vbnl by 0.3 mV when the tail was cut.
+XMTS ti2 vbn tsw vss sg13_lv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMSW tsw fastd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* output switch and half-size dummies
+* The pair is disconnected from vint first and its tail cut some 20 ns later, so that its mirror
+* moves only once it no longer reaches vint.
+XMON vint fast fo vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMOP vint fastb fo vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMODN vint fastb vint vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMODP vint fast vint vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* tail delay
+* A weak pull-down holds fastd high for some 20 ns after fastb rises.
+XMIND fastd fastb vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIPD fastd fastb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 12.2 pF, six parts to vdd and three to vss, so that vint powers up near 0.67 vdd, close to where it ends.
 * 9.5 pF gave 50 deg in fast mode at fast.
 * All to vdd, the fast mode had to slew it 0.3 V and at slow left outp 170 mV off when settle fell.
@@ -116,6 +166,11 @@ XMSW tsw fast vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XRZ vint vcap vss rppd w=1u l=33u b=0
 XMZN vint fastb vcap vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMZP vint fast vcap vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Half-size dummies take back the switch's channel charge, about 8 fC or 0.7 mV on vint.
+XMZDN1 vint fast vint vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMZDN2 vcap fast vcap vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMZDP1 vint fastb vint vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMZDP2 vcap fastb vcap vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCI1 vdd vcap cap_cmim w=30u l=30u
 XCI2 vdd vcap cap_cmim w=30u l=30u
 XCI3 vdd vcap cap_cmim w=30u l=30u
