@@ -23,12 +23,14 @@ XRBF2 rbf1 vbnl vss rhigh w=0.5u l=400u b=0
 XCBF1 vbnl vss cap_cmim w=30u l=30u
 XCBF2 vbnl vss cap_cmim w=30u l=30u
 XCBF3 vbnl vss cap_cmim w=30u l=30u
-* precharge switch and half-size dummies
-* The 8 and 16 um switches left about 1 mV of channel charge on the filters when settle fell.
-XMBFN vbnl settle vbn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBFP vbnl settleb vbn vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMBDN vbnl settleb vbnl vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMBDP vbnl settle vbnl vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* precharge switch and dummies
+* The 8 and 16 um switches left about 1 mV of channel charge on the filters when settle fell. 2 and 4 um
+* still precharge at slow, where the lines sit mid-rail. The NMOS dummy is 0.6 of the switch, because
+* more than half of its channel charge reaches the filter side; half left -0.14 to -0.34 mV.
+XMBFN vbnl settle vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMBFP vbnl settleb vbn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMBDN vbnl settleb vbnl vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMBDP vbnl settle vbnl vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * STEERING REFERENCE
 * Replica of a steering device at its balanced density, so the tail keeps 0.25 V
@@ -54,11 +56,11 @@ XCVF1 vrefl vss cap_cmim w=30u l=30u
 XCVF2 vrefl vss cap_cmim w=30u l=30u
 XCVF3 vrefl vss cap_cmim w=30u l=30u
 XCVF4 vrefl vss cap_cmim w=30u l=30u
-* precharge switch and half-size dummies
-XMVFN vrefl settle vref vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMVFP vrefl settleb vref vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMVDN vrefl settleb vrefl vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMVDP vrefl settle vrefl vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* precharge switch and dummies, sized as on vbnl
+XMVFN vrefl settle vref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMVFP vrefl settleb vref vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMVDN vrefl settleb vrefl vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMVDP vrefl settle vrefl vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * local settle inverter
 XMIN settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIP settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -84,7 +86,7 @@ XCPF10 prefl vss cap_cmim w=30u l=30u
 XCPF11 prefl vss cap_cmim w=30u l=30u
 XCPF12 prefl vss cap_cmim w=30u l=30u
 XCPF13 prefl vss cap_cmim w=30u l=30u
-* precharge switch and half-size dummies
+* precharge switch and dummies, sized as on vbnl
 XMPFN prefl settle pref vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPFP prefl settleb pref vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMPDN prefl settleb prefl vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -98,11 +100,11 @@ XCNF1 vdd nrefl cap_cmim w=30u l=30u
 XCNF2 vdd nrefl cap_cmim w=30u l=30u
 XCNF3 vdd nrefl cap_cmim w=30u l=30u
 XCNF4 vdd nrefl cap_cmim w=30u l=30u
-* precharge switch and half-size dummies
-XMNFN nrefl settle nref vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNFP nrefl settleb nref vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMNDN nrefl settleb nrefl vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNDP nrefl settle nrefl vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* precharge switch and dummies, sized as on vbnl
+XMNFN nrefl settle nref vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNFP nrefl settleb nref vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNDN nrefl settleb nrefl vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMNDP nrefl settle nrefl vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * STEERED TAIL AND SINK
 * 360 uA tail, 9 times the reference
