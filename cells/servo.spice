@@ -86,7 +86,8 @@ XCPF10 prefl vss cap_cmim w=30u l=30u
 XCPF11 prefl vss cap_cmim w=30u l=30u
 XCPF12 prefl vss cap_cmim w=30u l=30u
 XCPF13 prefl vss cap_cmim w=30u l=30u
-* precharge switch and dummies, sized as on vbnl
+* precharge switch and half-size dummies
+* Wider than on the other lines for the 22 pF, whose charge step stays within 0.05 mV.
 XMPFN prefl settle pref vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMPFP prefl settleb pref vdd sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XMPDN prefl settleb prefl vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -128,7 +129,7 @@ XM3 mir mir vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=1
 XM4 vint mir vdd vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * 0.2 uA tail in normal operation
 XMTI ti vbnl vss vss sg13_lv_nmos w=0.3u l=12u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* Second pair, on only while fast is high, for a 15 times faster loop
+* Second pair, reaching vint only while fast is high, for a 15 times faster loop
 * It has its own wide devices and tail, which leave headroom for 3 uA at the outp level.
 * Composite as well, with a long top, since fo sits at vint and fm 0.26 V lower. A plain 80u/2u pair
 * balanced 6 mV away from the normal pair, and a 160u/0.5u top still 2.3 mV at typ.
@@ -145,18 +146,17 @@ XM7 fmb fm vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 XM9 fm fm fmb vdd sg13_lv_pmos w=40u l=1u ng=4 as=8.5p ad=6.8p ps=51.4u pd=41.4u
 XM8 fob fm vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XM10 fo fm fob vdd sg13_lv_pmos w=40u l=1u ng=4 as=8.5p ad=6.8p ps=51.4u pd=41.4u
-* Tail from vbn, not vbnl, as its gate charge stepped vbnl by 0.3 mV when the tail was cut.
-XMTS ti2 vbn tsw vss sg13_lv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMSW tsw fastd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Tail from vbn, not vbnl, and never cut, as the gate charge of a cut tail stepped vbnl by 0.3 mV.
+* It costs 3.4 uA, and the pair reaches vint only through the output switch.
+XMTS ti2 vbn vss vss sg13_lv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 * output switch and half-size dummies
-* The pair is disconnected from vint first and its tail cut some 20 ns later, so that its mirror
-* moves only once it no longer reaches vint.
 XMON vint fast fo vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMOP vint fastb fo vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMODN vint fastb vint vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 XMODP vint fast vint vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* tail delay
-* A weak pull-down holds fastd high for some 20 ns after fastb rises.
+* fo held at vdd in normal mode, so no node floats in an operating point
+* Its gate is delayed some 20 ns by a weak pull-down, so that it closes once the output switch is open.
+XMFU fo fastd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIND fastd fastb vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMIPD fastd fastb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 12.2 pF, six parts to vdd and three to vss, so that vint powers up near 0.67 vdd, close to where it ends.

@@ -9,8 +9,10 @@ vservo vdd vdds 0
 
 * BIAS FIXTURE
 * ideal currents into reference diodes, standing in for bias_cgm
-Ibp vbp 0 10u
-XDP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* vbp at 32 times the density of bias_cgm's diode, as its helper copy holds it while settle is high.
+* At 10 uA the 40 pF of tia_aux gates kept outp and outn drifting for microseconds.
+Ibp vbp 0 320u
+XDP vbp vbp vdd vdd sg13_lv_pmos w=320u l=1u ng=32 as=61.2p ad=54.4p ps=372.2u pd=340.8u
 Ibn vdd vbn 10u
 XDN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Ibpc vbpc 0 10u
