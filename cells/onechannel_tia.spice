@@ -17,12 +17,12 @@ xcore in outp outn vdd vss outn outp sum sum boost boost settle settle fast fast
 xbias vdd vss vbp vbpc vbn boostout settleout fastout bias_cgm
 
 * MAIN PATH
-xmain in outn fbmain vdd vss vbp vbpc settle tia_main
+xmain in outn fbmain vdd vss vbn vbpc settle vbpm tia_main
 
 * AUXILIARY PATH
-xreplica ref vdd vss vbp vbpc dc_replica
-xgm in ref sum vddgm vssgm vbp boost gm_aux
-xaux sum outp fbaux vdd vss vbp vbpc settle tia_aux
+xreplica ref vdd vss vbpm vbpc dc_replica
+xgm in ref sum vddgm vssgm vbp boost settle gm_aux
+xaux sum outp fbaux vdd vss vbn vbpc settle tia_aux
 
 * OFFSET SERVO
 xservo outp outn corr vdd vss vbn settle fast servo

@@ -1,10 +1,10 @@
-.subckt tia_aux sum out fb vdd vss vbp vbpc settle
+.subckt tia_aux sum out fb vdd vss vbn vbpc settle
 
 * INVERTER
 * No NMOS cascode, as one would sit in triode at the 0.29 to 0.42 V output level.
 * Input NMOS at the main input density (3.5 uA/um at l=0.5u), so sum sits at the outn level.
 XMN1 out sum vss vss sg13_lv_nmos w=112u l=0.5u ng=28 as=20.4p ad=19.04p ps=130.2u pd=121.5u
-* PMOS sets 0.39 mA from vbp, 3.5 uA/um in the NMOS
+* PMOS copies its local diode at 16 to 1, 0.37 mA and 3.3 uA/um in the NMOS
 XMP1 pc pg vdd vdd sg13_lv_pmos w=232u l=0.5u ng=32 as=41.91p ad=39.44p ps=258.1u pd=242.9u
 XMP2 out vbpc pc vdd sg13_lv_pmos w=232u l=0.3u ng=32 as=41.91p ad=39.44p ps=258.1u pd=242.9u
 
@@ -25,13 +25,25 @@ XCC12 sum pg cap_cmim w=30u l=30u
 XCC13 sum pg cap_cmim w=30u l=30u
 XCC14 sum pg cap_cmim w=30u l=30u
 XCC15 sum pg cap_cmim w=30u l=30u
-* Bias resistance 2.2 MOhm, as in tia_main
-XRB1 vbp xrb1 vss rhigh w=0.5u l=400u b=0
-XRB2 xrb1 pg vss rhigh w=0.5u l=400u b=0
-* settle switch, transmission gate
-XMS pg settle vbp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Its well sits at vbp, as with the well at vdd the switch stayed near threshold at slow and left the gate 17 mV low.
-XMS2 pg settleb vbp vbp sg13_lv_pmos w=16u l=0.13u ng=2 as=4.1p ad=2.72p ps=25.0u pd=16.7u
+* DC feed from the local diode, 0.26 MOhm. The gate leaks 0.78 nA at fast and 70 C, which drops
+* 0.15 mV across the feed at low rhigh. R C^2 is 1e-16 ohm F^2, as noise at pg barely reaches out.
+XRB1 vbpm xrb1 vss rhigh w=0.5u l=47u b=0
+XRB2 xrb1 pg vss rhigh w=0.5u l=47u b=0
+
+* LOCAL BIAS DIODE
+* Two fingers of XMP1 and of XMP2, so XMP1 copies the diode at 16 to 1 with equal drain voltages.
+XMPD xd vbpm vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2 as=2.9p ad=2.5p ps=17.5u pd=15.5u
+XMPDC vbpm vbpc xd vdd sg13_lv_pmos w=14.5u l=0.3u ng=2 as=2.9p ad=2.5p ps=17.5u pd=15.5u
+* sink on vbn, 2.1 times the bias core's reference diode, for 370 uA in XMP1 at typ
+XMNB vbpm vbn vss vss sg13_lv_nmos w=4.2u l=1u ng=2 as=1.07p ad=0.71p ps=6.9u pd=4.88u
+
+* SETTLE SWITCH
+* Transmission gate with half-size dummies on pg, which take back the channel charge of each half.
+* The PMOS well sits at vbpm, as with the well at vdd the PMOS is near threshold at slow.
+XMS pg settle vbpm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2 pg settleb vbpm vbpm sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSD1 pg settleb pg vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSD2 pg settle pg vbpm sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * local settle inverter
 XMIN settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIP settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -54,5 +66,7 @@ CW_out out vss 5f
 CW_pg pg vss 3f
 * estimated wire load
 CW_pc pc vss 3f
+* estimated wire load
+CW_vbpm vbpm vss 3f
 
 .ends tia_aux

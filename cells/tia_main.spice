@@ -1,10 +1,10 @@
-.subckt tia_main in out fb vdd vss vbp vbpc settle
+.subckt tia_main in out fb vdd vss vbn vbpc settle vbpm
 
 * INPUT PAIR
 * No NMOS cascode, as one left both NMOS in triode at the 0.33 V output level of the fast corner.
 * 54 um2 against flicker. l=0.6u for output resistance, and 9 um fingers keep in at its former level.
 XMN1 out in vss vss sg13_lv_nmos w=90u l=0.6u ng=10 as=19.8p ad=17.1p ps=112.4u pd=93.8u
-* vbp mirror at DC, second transconductor at AC
+* mirror of the local diode at DC, second transconductor at AC
 * short L halves the gate area and its leakage
 XMP1 xp gp vdd vdd sg13_lv_pmos w=160u l=0.3u ng=16 as=33.4p ad=30.4p ps=189u pd=166u
 
@@ -13,7 +13,7 @@ XMP1 xp gp vdd vdd sg13_lv_pmos w=160u l=0.3u ng=16 as=33.4p ad=30.4p ps=189u pd
 XMP2 out vbpc xp vdd sg13_lv_pmos w=320u l=0.3u ng=32 as=63.8p ad=60.8p ps=353u pd=332u
 
 * PMOS GATE COUPLING
-* 20 pF against 0.5 pF of gate keeps 97% of the PMOS gm
+* 40 pF against 0.9 pF of gate and bottom plate keeps 98% of the PMOS gm
 XCC1 in gp cap_cmim w=30u l=30u
 XCC2 in gp cap_cmim w=30u l=30u
 XCC3 in gp cap_cmim w=30u l=30u
@@ -29,18 +29,43 @@ XCC12 in gp cap_cmim w=30u l=30u
 XCC13 in gp cap_cmim w=30u l=30u
 XCC14 in gp cap_cmim w=30u l=30u
 XCC15 in gp cap_cmim w=30u l=30u
-* DC feed of 2.2 MOhm. The gate current of about 0.1 nA drops 0.2 mV across it, where 8.7 MOhm
-* gave 0.9 mV and a 1% drift after settle. R C^2 is 8.8e-16 ohm F^2, and the .noise run shows the feed.
-* The PMOS gate leaks about 0.1 nA, so a pseudo-resistor would let gp drift tens of mV over milliseconds. rhigh holds it within 1 mV.
-XRB1 vbp xrb1 vss rhigh w=0.5u l=400u b=0
-XRB2 xrb1 gp vss rhigh w=0.5u l=400u b=0
+XCC16 in gp cap_cmim w=30u l=30u
+XCC17 in gp cap_cmim w=30u l=30u
+XCC18 in gp cap_cmim w=30u l=30u
+XCC19 in gp cap_cmim w=30u l=30u
+XCC20 in gp cap_cmim w=30u l=30u
+XCC21 in gp cap_cmim w=30u l=30u
+XCC22 in gp cap_cmim w=30u l=30u
+XCC23 in gp cap_cmim w=30u l=30u
+XCC24 in gp cap_cmim w=30u l=30u
+XCC25 in gp cap_cmim w=30u l=30u
+XCC26 in gp cap_cmim w=30u l=30u
+XCC27 in gp cap_cmim w=30u l=30u
+XCC28 in gp cap_cmim w=30u l=30u
+XCC29 in gp cap_cmim w=30u l=30u
+XCC30 in gp cap_cmim w=30u l=30u
+* DC feed from the local diode, 0.44 MOhm. The gate leaks 0.45 nA at fast and 70 C, which drops
+* 0.15 mV across the feed at low rhigh. R C^2 is 7e-16 ohm F^2, near the 8.8e-16 of the former 2.2 MOhm and 20 pF.
+* The PMOS gate leaks too much for a pseudo-resistor, which would let gp drift tens of mV over milliseconds.
+XRB1 vbpm xrb1 vss rhigh w=0.5u l=80u b=0
+XRB2 xrb1 gp vss rhigh w=0.5u l=80u b=0
+
+* LOCAL BIAS DIODE
+* Two fingers of XMP1 and four of XMP2, so XMP1 copies the diode at 8 to 1 with equal drain voltages.
+* It precharges gp while settle is high and feeds it afterwards, and sets the PMOS gate of dc_replica.
+XMPD xd vbpm vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2 as=4.2p ad=3.8p ps=23.6u pd=20.8u
+XMPDC vbpm vbpc xd vdd sg13_lv_pmos w=40u l=0.3u ng=4 as=8.0p ad=7.6p ps=44.1u pd=41.5u
+* sink on vbn, 3.85 times the bias core's reference diode, for 340 uA in XMP1 at typ
+XMNB vbpm vbn vss vss sg13_lv_nmos w=7.7u l=1u ng=4 as=1.64p ad=1.31p ps=10.4u pd=8.4u
+
 * SETTLE SWITCH
-* Transmission gate, because an NMOS alone is near threshold when it passes vbp at low supply.
-* About 1 kOhm at typ, 20 ns on 20 pF.
-XMS1 gp settle vbp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* Its well sits at vbp, as with the well at vdd the switch stayed near threshold at slow and left the gate 17 mV low.
-XMS2 gp settleb vbp vbp sg13_lv_pmos w=16u l=0.13u ng=2 as=4.1p ad=2.72p ps=25.0u pd=16.7u
-* Shorts in to out while settle is high. Without it the ramp of vbp drives about 20 uA into in
+* Transmission gate with half-size dummies on gp, which take back the channel charge of each half.
+* The PMOS well sits at vbpm, as with the well at vdd the PMOS is near threshold at slow.
+XMS1 gp settle vbpm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2 gp settleb vbpm vbpm sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSD1 gp settleb gp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSD2 gp settle gp vbpm sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Shorts in to out while settle is high. Without it the ramp of vbpm drives about 20 uA into in
 * through the coupling capacitors, the output rails low, and in recovers only through Rf.
 XMS3 in settle out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * local settle inverter
@@ -69,4 +94,6 @@ CW_in in vss 20f
 CW_out out vss 10f
 * estimated wire load
 CW_gp gp vss 5f
+* estimated wire load, dc_replica included
+CW_vbpm vbpm vss 10f
 .ends tia_main

@@ -65,16 +65,15 @@ plan = [
     dict(kind="n", ring="vss", units=flanked(matched(("XMNI", 4, "top"), ("XMNR", 1, "bottom")))),
     dict(kind="n", ring="vss", band=True,
          units=flanked(matched(("XMAL1", 2, "top"), ("XMAL2", 2, "top"), ("XMAL3", 1, "top")))
-         + flanked(units_of("XMSI") + units_of("XMIN") + units_of("XMIND") + units_of("XMINH"))
-         + flanked(units_of("XMCD"))),
+         + flanked(units_of("XMSI") + units_of("XMSD1") + units_of("XMIN") + units_of("XMINS"))),
     dict(kind="p", ring="vdd", band=True,
          units=flanked(matched(("XMPI", 8, "top"), ("XMPR", 2, "top"), ("XMPG", 1, "top")))),
     dict(kind="p", ring="vdd", band=True,
          units=flanked(matched(("XMA1", 2, "top"), ("XMA2", 2, "top")))
          + flanked(units_of("XMPG2") + units_of("XMPGS"))
          + flanked(units_of("XMAT") + units_of("XMAT2") + units_of("XMATS"))
-         + flanked(units_of("XMIP") + units_of("XMIPD") + units_of("XMIPH"))),
-    dict(kind="p", ring="gr", band=True, units=flanked(units_of("XMSI2"))),
+         + flanked(units_of("XMIP") + units_of("XMIPS"))),
+    dict(kind="p", ring="gr", band=True, units=flanked(units_of("XMSI2") + units_of("XMSD2"))),
 ]
 
 placed = {unit["name"] for row in plan for unit in row["units"] if not unit.get("dummy")}

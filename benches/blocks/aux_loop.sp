@@ -6,8 +6,6 @@ vdd vdd 0 {vdd}
 
 * BIAS FIXTURE
 * ideal currents into reference diodes, standing in for bias_cgm
-Ibp vbp 0 10u
-XDP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Ibpc vbpc 0 10u
 XDPC vbpc vbpc vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Ibn vdd vbn 10u
@@ -27,8 +25,8 @@ Cload_n outn 0 1p
 
 * BLOCKS AND BREAK
 * out returns the loop, so the probe runs from out into fb
-Xdut sum out fb vdd 0 vbp vbpc settle tia_aux
-Xcopy sum_ref outn outn vdd 0 vbp vbpc settle tia_aux
+Xdut sum out fb vdd 0 vbn vbpc settle tia_aux
+Xcopy sum_ref outn outn vdd 0 vbn vbpc settle tia_aux
 Xservo out outn sum vdd 0 vbn settle settle servo
 .param vsw=1 high=0
 Vi out fb dc 0 ac {vsw}
@@ -60,7 +58,7 @@ let pm_normal = 180+ph_normal
 echo "fc_hz = $&fc_normal"
 echo "pm_deg = $&pm_normal"
 
-* settle high, PMOS gate held at vbp
+* settle high, PMOS gate held at its local diode
 alterparam high=1
 alterparam vsw=1
 reset

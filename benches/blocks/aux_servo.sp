@@ -12,8 +12,6 @@ Vcopy vdd vdd_copy 0
 
 * BIAS FIXTURE
 * ideal currents into reference diodes, standing in for bias_cgm
-Ibp vbp 0 10u
-XDP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Ibn vdd vbn 10u
 XDN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Ibpc vbpc 0 10u
@@ -39,8 +37,8 @@ Cload_p outp 0 1p
 Cload_n outn 0 1p
 
 * BLOCKS
-Xaux sum outp outp vdd_aux 0 vbp vbpc settle tia_aux
-Xcopy sum_ref outn outn vdd_copy 0 vbp vbpc settle tia_aux
+Xaux sum outp outp vdd_aux 0 vbn vbpc settle tia_aux
+Xcopy sum_ref outn outn vdd_copy 0 vbn vbpc settle tia_aux
 Vcorr corr sum 0
 Xservo outp outn corr vdd_servo 0 vbn settle settle servo
 

@@ -11,6 +11,8 @@ Ibp vbp 0 10u
 XMFP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 Ibpc vbpc 0 10u
 XMFPC vbpc vbpc vdd vdd sg13_lv_pmos w=3u l=2u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+Ibn vdd vbn 10u
+XMFN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 Vsettle settle 0 dc 0
 
 * INPUT LEVEL
@@ -28,12 +30,12 @@ Vref refsrc level dc 0 ac 0
 Rref refsrc ref 1meg
 Cref ref 0 2.7p
 
-XDUT in ref sum vdut 0 vbp settle gm_aux
+XDUT in ref sum vdut 0 vbp settle settle gm_aux
 
 * LOAD
 * tia_aux holds sum at its input level, and the ammeter gives the current drawn from sum
 Vsum sumload sum 0
-Xload sumload outp outp vdd 0 vbp vbpc settle tia_aux
+Xload sumload outp outp vdd 0 vbn vbpc settle tia_aux
 Cload outp 0 1p
 
 .control

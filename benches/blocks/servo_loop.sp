@@ -28,8 +28,8 @@ Cload_p outp 0 1p
 Cload_n outn 0 1p
 
 * BLOCKS
-Xaux sum outp outp vdd 0 vbp vbpc settle tia_aux
-Xcopy sum_ref outn outn vdd 0 vbp vbpc settle tia_aux
+Xaux sum outp outp vdd 0 vbn vbpc settle tia_aux
+Xcopy sum_ref outn outn vdd 0 vbn vbpc settle tia_aux
 Xservo outp outn corr vdd 0 vbn settle settle servo
 
 * BREAK

@@ -19,7 +19,7 @@ cload out 0 1p
 * LOOP BREAK
 * The inductor closes the loop at DC and opens it above a few Hz, and fb is an AC ground.
 * The external copy of Rf from out to fb then loads out as the feedback network does in the loop.
-xdut in out fb vdut 0 vbp vbpc settle tia_main
+xdut in out fb vdut 0 vbn vbpc settle vbpm tia_main
 lbreak out fb 1k
 cbreak fb 0 1
 XRLOAD out fb 0 rppd w=1u l=116.2u b=0

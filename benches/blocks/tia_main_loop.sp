@@ -6,8 +6,6 @@ vdd vdd 0 {vdd}
 * ideal references into diodes of the bias interface sizes, for this block testbench only
 ibn vdd vbn 10u
 XMBN vbn vbn 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-ibp vbp 0 10u
-XMBP vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
 vbpc vbpc 0 {vdd-0.75}
 vsettle settle 0 0
 
@@ -17,7 +15,7 @@ cdet in 0 10p
 cgm in 0 3p
 cload outn 0 1p
 
-xdut in outn fbmain vdd 0 vbp vbpc settle tia_main
+xdut in outn fbmain vdd 0 vbn vbpc settle vbpm tia_main
 * break between the amplifier output and its feedback network
 vinj fbmain outn dc 0 ac 0
 iinj 0 outn dc 0 ac 0

@@ -11,20 +11,23 @@ vsettle settle 0 0
 
 * REFERENCE AND INPUT
 * in sits at the replica's level through the inductor, and vin forces its AC level through 1 F
-xreplica ref vdd 0 vbp vbpc dc_replica
+xreplica ref vdd 0 vbpm vbpc dc_replica
+* tia_main gives the replica its PMOS gate, as in the channel
+xmain mlev mout mout vdd 0 vbn vbpc settle vbpm tia_main
+cmlev mlev 0 1
 lin ref in 1k
 vin src 0 dc 0 ac 0
 cin src in 1
 
 * SUM AT ITS LEVEL
 * a tia_aux with an AC-grounded input gives the level, and vsum holds sum there with no noise
-xlevel lev levout levout vdd 0 vbp vbpc settle tia_aux
+xlevel lev levout levout vdd 0 vbn vbpc settle tia_aux
 clev lev 0 1
 esum sumx 0 lev 0 1
 vsum sumx sum dc 0 ac 0
 hsense sense 0 vsum 1
 
-xdut in ref sum vdd 0 vbp settle gm_aux
+xdut in ref sum vdd 0 vbp settle settle gm_aux
 
 .option method=gear reltol=1e-4 itl1=500
 .control

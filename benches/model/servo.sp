@@ -11,7 +11,7 @@ vsettle settle 0 0
 
 * OUTN AT ITS LEVEL
 * tia_main with an AC-grounded input gives the idle level of outn, filtered and copied with no noise
-xlevel lev levout levout vdd 0 vbp vbpc settle tia_main
+xlevel lev levout levout vdd 0 vbn vbpc settle vbpm tia_main
 clev lev 0 1
 rlev levout levf 1 noisy=0
 clevf levf 0 1
@@ -21,7 +21,7 @@ eoutn outn 0 levf 0 1
 * The servo's current reaches sum of a tia_aux through the inductor, and outp follows its output
 * through a 0.2 Hz filter, so the servo holds its balance as in the channel. Above a few Hz the
 * loop is open, corr is an AC ground through vsense, and vdrive alone moves outp.
-xaux sum outa outa vdd 0 vbp vbpc settle tia_aux
+xaux sum outa outa vdd 0 vbn vbpc settle tia_aux
 lcorr corr sum 1k
 vsense corr corrac dc 0 ac 0
 ccorr corrac 0 1
