@@ -63,10 +63,10 @@ XRBI2 xrbi1 gpi vss rhigh w=0.5u l=51u b=0
 * Transmission gate on settle, with half-size dummies on gpi that take back the channel charge of each half.
 * Both devices are near threshold at slow, where gr sits 0.55 V below vdd. The PMOS well sits at gr, as with
 * the well at vdd the switch stayed near threshold at slow.
-XMSI gpi settle gr vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-XMSI2 gpi settleb gr gr sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
-XMSD1 gpi settleb gpi vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMSD2 gpi settle gpi gr sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMSI gpi settle gr vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u
+XMSI2 gpi settleb gr gr sg13_lv_pmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.4u ps=50u
+XMSD1 gpi settleb gpi vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.4u
+XMSD2 gpi settle gpi gr sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u
 
 * REF HALF
 * the in half at a quarter, its drains at r, its PMOS gate the DC level of gpi
@@ -75,26 +75,26 @@ XMPR r gr vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10 ad=17p as=18.7p pd=103.4u ps=
 
 * DRAIN REGULATOR
 * Holds r at the level of ref, which is the level of sum to a few mV, so both halves see equal drain voltages.
-* Sensing sum itself latched at start-up, with sum high, r high and XMPI on hard. XMPR mirrors XMPG at 38 to 1,
+* Sensing sum itself latched at start-up, with sum high, r high and XMPI on hard. XMPR mirrors XMPG at 19 to 1,
 * and the pair sets the current of XMPG. gr stays a diode node, which no amplifier output could reach at fast.
 XMA1 ad r at vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=21.36u ps=42.72u   $ wide, so the tail keeps 0.2 V at slow
 XMA2 bd ref at vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=21.36u ps=42.72u
 XMAL1 ad ad vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMAL2 gr ad vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XMAL3 bd bd vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ matches the drain of XMA2
-XMPG gr gr vdd vdd sg13_lv_pmos w=2.6u l=0.5u ng=1 ad=0.88p as=0.88p pd=5.88u ps=5.88u   $ a 38th of XMPR, so the pair balances near r = ref
-* 8 uA tail
-XMAT at vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMPG gr gr vdd vdd sg13_lv_pmos w=5.2u l=0.5u ng=2 ad=0.88p as=0.88p pd=5.88u ps=5.88u   $ a 19th of XMPR, so the pair balances near r = ref
+* 16 uA tail. With 8 uA, gr was still 2 mV from its final value at slow when settle fell, 0.4 us after the boost.
+XMAT at vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.4u
 * 4 pF sets the regulator's dominant pole at gr
 XCGR gr vdd cap_cmim w=52u l=52u
 
 * BOOST
 * While boost is high gr also carries the 60 pF of gpi through the supply ramp. Tail and diode grow
-* together by 16, and drains are switched, so the switch resistance does not move the copied currents.
+* together by 8, and drains are switched, so the switch resistance does not move the copied currents.
 * gr still moves by 1 to 5 mV when the boost ends, so gpi stays on gr until settle falls 0.5 us later.
-XMAT2 atb vbp vdd vdd sg13_lv_pmos w=120u l=1u ng=15 ad=20.4p as=23.8p pd=124.1u ps=144.6u
+XMAT2 atb vbp vdd vdd sg13_lv_pmos w=112u l=1u ng=14 ad=20.4p as=23.8p pd=124.1u ps=144.6u
 XMATS at boostb atb vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=4.08p pd=17.36u ps=26.04u   $ wide, so the boosted tail keeps its headroom
-XMPG2 grb gr vdd vdd sg13_lv_pmos w=39u l=0.5u ng=15 ad=5.72p as=6.63p pd=45.8u ps=52.5u
+XMPG2 grb gr vdd vdd sg13_lv_pmos w=36.4u l=0.5u ng=14 ad=5.72p as=6.63p pd=45.8u ps=52.5u
 XMPGS gr boostb grb vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=4.08p pd=17.36u ps=26.04u
 
 * LOCAL INVERTERS

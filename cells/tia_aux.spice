@@ -40,10 +40,10 @@ XMNB vbpm vbn vss vss sg13_lv_nmos w=4.2u l=1u ng=2 as=1.07p ad=0.71p ps=6.9u pd
 * SETTLE SWITCH
 * Transmission gate with half-size dummies on pg, which take back the channel charge of each half.
 * The PMOS well sits at vbpm, as with the well at vdd the PMOS is near threshold at slow.
-XMS pg settle vbpm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMS2 pg settleb vbpm vbpm sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSD1 pg settleb pg vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSD2 pg settle pg vbpm sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS pg settle vbpm vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u
+XMS2 pg settleb vbpm vbpm sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.4u pd=12.7u
+XMSD1 pg settleb pg vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMSD2 pg settle pg vbpm sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u
 * local settle inverter
 XMIN settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIP settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

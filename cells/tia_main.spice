@@ -61,10 +61,10 @@ XMNB vbpm vbn vss vss sg13_lv_nmos w=7.7u l=1u ng=4 as=1.64p ad=1.31p ps=10.4u p
 * SETTLE SWITCH
 * Transmission gate with half-size dummies on gp, which take back the channel charge of each half.
 * The PMOS well sits at vbpm, as with the well at vdd the PMOS is near threshold at slow.
-XMS1 gp settle vbpm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMS2 gp settleb vbpm vbpm sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSD1 gp settleb gp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSD2 gp settle gp vbpm sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS1 gp settle vbpm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
+XMS2 gp settleb vbpm vbpm sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
+XMSD1 gp settleb gp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMSD2 gp settle gp vbpm sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
 * Shorts in to out while settle is high. Without it the ramp of vbpm drives about 20 uA into in
 * through the coupling capacitors, the output rails low, and in recovers only through Rf.
 XMS3 in settle out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
