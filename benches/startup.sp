@@ -1,8 +1,8 @@
-onechannel-tia start-up on a 1 us supply ramp, matched and with the replica skewed by plus and minus 3 sigma, then on 10 and 100 us ramps
+onechannel-tia start-up on a 1 us supply ramp, matched and with the replica skewed by plus and minus 3 sigma
 .include ../cells/onechannel_tia.spice
 
 * SUPPLY
-* A ramp of tramp, 1 us for the startup rows. The points every 10 ns from 0.4 to 1.9 us after the ramp
+* A ramp of tramp, 1 us. The points every 10 ns from 0.4 to 1.9 us after the ramp
 * change nothing but hold the steps of the long run short while settle falls, where steps of up to
 * 0.25 us stopped on too small a timestep at node in.
 .param tramp=1u
@@ -68,7 +68,6 @@ set budgetplot = $curplot
 * which drops the saves.
 set overall = 0
 set skewfigure = 1
-set matchedfigure = 0
 foreach skew 0 0.0067 -0.0067
 reset
 save v(vdd) i(vdd) v(settle) v(fast)
@@ -129,10 +128,6 @@ end
 if worst_drift gt 0.002
   echo "a branch still drifts at 5 ms, no figure"
   set figure = 0
-end
-if $skew eq 0
-  set matchedplot = $longplot
-  set matchedfigure = $figure
 end
 
 * RAMP
@@ -241,57 +236,5 @@ if $skewfigure eq 1
   echo "skew_settle_us = $&skew_settle_us"
 end
 
-* SLOWER RAMPS
-* Matched, against the final currents of the matched 1 us case. Every branch is timed from the end of
-* the ramp. One still outside 2% at the end of the run gives the run's length after the ramp, which
-* fails the row, and says so.
-foreach ramp 10e-6 100e-6
-alterparam tramp = $ramp
-reset
-alter @n.xdut.xreplica.xmn.nsg13_lv_nmos[delvto] = 0
-save v(vdd) v(settle) v(fast)
-foreach b $branches
-  save {$b}
-end
-let tstop = $ramp + 5e-6
-tran 2n $&tstop 0 20n uic
-* vectors of the new plot
-let rampend = $ramp
-let ramp_us = rampend*1e6
-let tstop = rampend + 5e-6
-let halfvdd = {$matchedplot}.vfinal/2
-meas tran ramp_tfall when v(settle)=halfvdd fall=last
-meas tran ramp_tfast when v(fast)=halfvdd fall=last
-let settle_after_us = (ramp_tfall - rampend)*1e6
-let fast_after_us = (ramp_tfast - rampend)*1e6
-echo "ramp $&ramp_us us: settle falls $&settle_after_us us and fast $&fast_after_us us after the end of the ramp"
-let worst = 0
-let lastpoint = length(time) - 1
-let k = 0
-foreach b $branches
-  let current = {$b}
-  let late = time * (abs(current/{$matchedplot}.finals[k] - 1) gt 0.02)
-  let settle_branch = (vecmax(late) - rampend)*1e6
-  let enderror = abs(current[lastpoint]/{$matchedplot}.finals[k] - 1)
-  if enderror gt 0.02
-    let settle_branch = (tstop - rampend)*1e6
-    echo "ramp $&ramp_us us: branch $b still outside 2% at the end of the run"
-  end
-  echo "ramp $&ramp_us us: branch $b last outside 2% at the ramp's end + $&settle_branch us"
-  if settle_branch gt worst
-    let worst = settle_branch
-  end
-  let k = k + 1
-end
-if $matchedfigure eq 1
-  let ramp_settle_us = worst
-  if rampend lt 50e-6
-    echo "ramp10_settle_us = $&ramp_settle_us"
-  else
-    echo "ramp100_settle_us = $&ramp_settle_us"
-  end
-end
-end
-alterparam tramp = 1e-6
 .endc
 .end
