@@ -23,20 +23,6 @@ XMN6 vbp ncore degenp vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.36p as=2.04p pd=9.36u
 XRP degenp vss vss rppd w=1u l=39.5u b=0
 XMP6 vbp vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u   $ reference diode
 
-* VBP ASSIST DURING START-UP
-* While settle is high vbp carries about 120 pF of switched gate capacitors. C/gm of XMP6 alone is near 1 us, a 4x copy still gave 170 ns, and a 16x copy left vbp 2 mV low when settle fell.
-* A 32x copy of the vbp branch runs on its own node and is tied to vbp for as long as settle is high.
-* Being a copy, it carries no current across the link, so releasing it leaves vbp where it was.
-* It must hold until the block switches open, because the coupling capacitors on the switched gates
-* draw several uA from vbp while in and sum still move, which pulled vbp 70 mV low.
-XMPH helper helper vdd vdd sg13_lv_pmos w=320u l=1u ng=32 ad=54.4p as=56.1p pd=330.8u ps=352.4u
-XMNH helper helpgate degenh vss sg13_lv_nmos w=256u l=1u ng=128 ad=43.5p as=43.9p pd=299.5u ps=302.2u
-XRH degenh vss vss rppd w=32u l=39.5u b=0   $ a 32nd of XRP, equal squares and contacts
-XMNL vbp link helper vss sg13_lv_nmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u   $ wide link, both gates weak at slow
-XMPL vbp linkb helper vdd sg13_lv_pmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.36u ps=50.04u
-XMNG ncore link helpgate vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ opens before XMNGD closes
-XMNGD helpgate linkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
 * PMOS CASCODE GATE
 XMN8 vbpc ncore vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRPC pcasc vbpc vss rppd w=0.5u l=48u b=0   $ 25 kOhm, 0.25 V below the reference Vsg
@@ -82,55 +68,74 @@ XMNQ2 armed early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=
 XMPQ2 armed early vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * SETTLE TIMER
-* An RC from armed, compared by XMQM with vdd less a Vsg. The delay grows as Vsg/vdd falls, which
-* offsets the earlier trip of a fast part at high supply.
-XRM1 armed rm1 vss rppd w=0.5u l=138u b=0   $ 355 kOhm in all, 1.26 us with XCT
+* An RC from armed, read against dt3, which is 2/3 of vdd once armed, so the delay is RC ln 3
+* at every supply and process. Each restart pulse clears it while settle is high. Once settle has
+* fallen only early clears it, so a supply step in operation never restarts the sequence and a
+* brown-out below the trip does.
+XRM1 armed rm1 vss rppd w=0.5u l=138u b=0   $ 355 kOhm in all
 XRM2 rm1 rm2 vss rppd w=0.5u l=138u b=0
 XRM3 rm2 rm3 vss rppd w=0.5u l=138u b=0
 XRM4 rm3 rm4 vss rppd w=0.5u l=138u b=0
 XRM5 rm4 timer vss rppd w=0.5u l=138u b=0
+XCT timer vss cap_cmim w=28.3u l=28.3u   $ 1.25 pF, 0.5 us to dt3
 XMNR timer early vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ clears the cap when the detector falls back
-XCT timer vss cap_cmim w=48.6u l=48.6u   $ 3.6 pF, so settle falls once the bias lines and the fast servo have settled
-XMQM qm timer vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ long, slow input
-XMNQM qm qbias vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNT1 timer rise trs vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ restart on a rising supply
+XMNT2 trs settle vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ only while settle is high
+
+* TIMER COMPARATOR
+* qm stays high while timer is below dt3.
+XMTA qm timer ttail vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMTB tb dt3 ttail vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMTT ttail qbias vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ 1 uA
+XMTPB tb tb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMTPA qm tb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * COMPARATOR BIAS
 XMPD qbias pcore vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ 1 uA from the core
-XMNB qbias qbias vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ long, sinks that track each other
+XMNB qbias qbias vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* CORE CONDUCTS
-XMPC con pcore vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ 1 uA from the core
-XRCO1 con rco1 vss rhigh w=0.5u l=170u b=0   $ 1.5 MOhm, con near vdd at full core current
-XRCO2 rco1 rco2 vss rhigh w=0.5u l=170u b=0
-XRCO3 rco2 vss vss rhigh w=0.5u l=170u b=0
-XMNC1 coff con vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPC1 coff con vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMNC2 coreon coff vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPC2 coreon coff vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* RISE DETECTOR
+* XCS couples the supply onto sense, and XMI1 with XCF integrates its rise onto integ, 8 to 15 times
+* larger. zero shorts integ to sense, which sets both to the Vgs of XMI1 at its load and clears
+* the offset. XMI2 is 1.1 times XMI1 on an equal load, so rising goes high once integ has fallen
+* 13 to 21 mV, a rise of about 2 mV on vdd since the last restart. The mismatch of XMI1 and XMI2
+* is divided by the same gain.
+* XMI1 runs in weak inversion, so sense sits near 0.25 V, where XMZ still closes on a 0.7 V supply.
+XCS vdd sense cap_cmim w=25.5u l=25.5u   $ 1 pF
+XCF integ sense cap_cmim w=4u l=4u   $ 25 fF
+XMI1 integ sense vss vss sg13_lv_nmos w=12u l=3u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XML1 load1 pcore vdd vdd sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ 4 uA, for a fast reset
+XMLC1 integ vbpc load1 vdd sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ cascode, for gain
+XMZ integ zero sense vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMZE integ early sense vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ held below the trip
+XMI2 rising integ vss vss sg13_lv_nmos w=13.2u l=3u ng=1 ad=4.49p as=4.49p pd=27.08u ps=27.08u
+XML2 load2 pcore vdd vdd sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ 4 uA
+XMLC2 rising vbpc load2 vdd sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 
-* TIMEOUT
-* A slower RC, started once the core conducts, ends settle whatever the detector does.
-* On a supply ramp slower than about 5 us it can end settle before the detector trips.
-XRO1 coreon ro1 vss rppd w=0.5u l=259u b=0   $ 1.33 MOhm in all, 5.3 us with XCO
-XRO2 ro1 ro2 vss rppd w=0.5u l=259u b=0
-XRO3 ro2 ro3 vss rppd w=0.5u l=259u b=0
-XRO4 ro3 ro4 vss rppd w=0.5u l=259u b=0
-XRO5 ro4 ro5 vss rppd w=0.5u l=259u b=0
-XRO6 ro5 ro6 vss rppd w=0.5u l=259u b=0
-XRO7 ro6 ro7 vss rppd w=0.5u l=259u b=0
-XRO8 ro7 ro8 vss rppd w=0.5u l=259u b=0
-XRO9 ro8 ro9 vss rppd w=0.5u l=259u b=0
-XRO10 ro9 tout vss rppd w=0.5u l=259u b=0
-XCO tout vss cap_cmim w=51.6u l=51.6u   $ 4 pF, later than the longest timer path
-XMNQT qt tout vss vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ long, slow input
-XMPQT qt tout vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* RESTART PULSE
+* A one-shot of 100 to 200 ns from an rppd and MIM RC, so each restart clears the timer and
+* settles sense at every corner. hold charges within a few ns, before zero closes and clears rising.
+XMRN1 nrising rising vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMRP1 nrising rising vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMHP hold nrising vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XCH hold vss cap_cmim w=18.2u l=18.2u   $ 0.5 pF
+XRH1 hold rh1 vss rppd w=0.5u l=131u b=0   $ 340 kOhm in all
+XRH2 rh1 rh2 vss rppd w=0.5u l=131u b=0
+XRH3 rh2 rh3 vss rppd w=0.5u l=131u b=0
+XRH4 rh3 rh4 vss rppd w=0.5u l=131u b=0
+XRH5 rh4 vss vss rppd w=0.5u l=131u b=0
+XMRN2 nrise hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMRP2 nrise hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMRN3 rise nrise vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMRP3 rise nrise vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMDN1 nzero rise vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMDP1 nzero rise vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMDN2 zero nzero vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMDP2 zero nzero vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * SETTLE LOGIC
-* boost stays high while both qm and qt are high.
-XMNA1 nd qm na vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ long, limits crowbar current
-XMNA2 na qt vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPA1 nd qm vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPA2 nd qt vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMNA1 nd qbias vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ 1 uA sink, since qm falls only to the tail of its pair
+XMPA1 nd qm vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMNI1 delay1 nd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPI1 delay1 nd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMNI2 delay2 delay1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -139,11 +144,12 @@ XMNI3 boost delay2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4
 XMPI3 boost delay2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * SEQUENCE DELAYS
-* settle falls about 0.5 us after boost and fast about 0.3 us after settle. Each delay is a weak
-* pull-up charging a MOS capacitor, read by three inverters.
+* settle falls 0.33 to 0.5 us after boost and fast 0.17 to 0.28 us after settle. Each delay is a
+* weak pull-up charging a MOS capacitor, read by three inverters. Both are shortest where the RC
+* timer is longest, which keeps the whole sequence inside 1.5 us of the end of a 1 us ramp.
 XMND1 boostd boost vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPD1 boostd boost vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ weak, sets the delay
-XMCD1 vss boostd vss vss sg13_lv_nmos w=14u l=10u ng=2 ad=2.38p as=4.76p pd=16.68u ps=29.36u   $ about 1.4 pF of gate
+XMCD1 vss boostd vss vss sg13_lv_nmos w=13u l=10u ng=2 ad=2.21p as=4.42p pd=15.68u ps=27.36u   $ about 1.3 pF of gate
 XMNE1 sd1 boostd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPE1 sd1 boostd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMNE2 sd2 sd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -152,22 +158,13 @@ XMNE3 settle sd2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.6
 XMPE3 settle sd2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMND2 settled settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPD2 settled settle vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ weak, sets the delay
-XMCD2 vss settled vss vss sg13_lv_nmos w=8u l=10u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ about 0.8 pF of gate
+XMCD2 vss settled vss vss sg13_lv_nmos w=7u l=10u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u   $ about 0.7 pF of gate
 XMNF1 fd1 settled vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPF1 fd1 settled vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMNF2 fd2 fd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPF2 fd2 fd1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMNF3 fast fd2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPF3 fast fd2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-
-* HELPER LINK HOLD
-* The link opens about 0.1 us after settle falls. Opening it with the gate switches dipped vbp by
-* 10 mV at slow just as the gates were released, and left them 1.5 to 2.3 mV low.
-XMNLD linkb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPLD linkb settle vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ weak, sets the delay
-XMCL vss linkb vss vss sg13_lv_nmos w=4u l=5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ about 0.2 pF of gate
-XMNLI link linkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-XMPLI link linkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * WIRE LOADS
 CW_ncore ncore vss 3f   $ estimated wire load

@@ -13,16 +13,26 @@ vmeasp sourcep 0 {vdd/2}
 XMCP sourcep vbpc tailp vddl sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 XMLP tailp vbp vddl vddl sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
 
+* REGULATOR TAILS ON VBP
+* As in gm_aux, an 8 uA tail and a 16x tail that its switch joins while boost is high.
+vmeasr sourcer 0 {vdd/2}
+XMAT tailr vbp vddl vddl sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMAR sourcer 0 tailr vddl sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=21.36u ps=42.72u
+XMAT2 tailb vbp vddl vddl sg13_lv_pmos w=120u l=1u ng=15 ad=20.4p as=23.8p pd=124.1u ps=144.6u
+XMATS tailr boostb tailb vddl sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=4.08p pd=17.36u ps=26.04u
+XMBN boostb boost 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMBP boostb boost vddl vddl sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
 * GATE LOADS
-* As in bias_startup, 20 pF on vbp, 5 pF on vbn, 2 pF on the cascode line and 3 pF on settle.
-XGP1 vddl vbp vddl vddl sg13_lv_pmos w=50u l=9.3u ng=5 ad=6.8p as=10.2p pd=41.36u ps=62.04u
-XGP2 vddl vbp vddl vddl sg13_lv_pmos w=50u l=9.3u ng=5 ad=6.8p as=10.2p pd=41.36u ps=62.04u
-XGP3 vddl vbp vddl vddl sg13_lv_pmos w=50u l=9.3u ng=5 ad=6.8p as=10.2p pd=41.36u ps=62.04u
-XGP4 vddl vbp vddl vddl sg13_lv_pmos w=50u l=9.3u ng=5 ad=6.8p as=10.2p pd=41.36u ps=62.04u
+* As in bias_startup.
 XGN1 0 vbn 0 0 sg13_lv_nmos w=50u l=9.3u ng=5 ad=6.8p as=10.2p pd=41.36u ps=62.04u
 XGPC vddl vbpc vddl vddl sg13_lv_pmos w=20u l=9.3u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
 XGSN 0 settle 0 0 sg13_lv_nmos w=15u l=9.3u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u
 XGSP vddl settle vddl vddl sg13_lv_pmos w=15u l=9.3u ng=1 ad=5.1p as=5.1p pd=30.68u ps=30.68u
+XGBN 0 boost 0 0 sg13_lv_nmos w=5u l=9.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XGBP vddl boost vddl vddl sg13_lv_pmos w=5u l=9.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XGFN 0 fast 0 0 sg13_lv_nmos w=5u l=9.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XGFP vddl fast vddl vddl sg13_lv_pmos w=5u l=9.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 .option method=gear reltol=1e-4
 .control
