@@ -32,7 +32,7 @@ cloadn outn 0 1p
 set branches = ( @n.xdut.xbias.xmp3.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp6.nsg13_lv_pmos[ids] @n.xdut.xbias.xmn8.nsg13_lv_nmos[ids] @n.xdut.xmain.xmp1.nsg13_lv_pmos[ids] @n.xdut.xmain.xmn1.nsg13_lv_nmos[ids] @n.xdut.xreplica.xmp.nsg13_lv_pmos[ids] @n.xdut.xaux.xmp1.nsg13_lv_pmos[ids] @n.xdut.xaux.xmn1.nsg13_lv_nmos[ids] @n.xdut.xservo.xmpr.nsg13_lv_pmos[ids] @n.xdut.xservo.xmpn.nsg13_lv_pmos[ids] @n.xdut.xservo.xmrf.nsg13_lv_pmos[ids] @n.xdut.xservo.xmfb.nsg13_lv_nmos[ids] @n.xdut.xservo.xmti.nsg13_lv_nmos[ids] @n.xdut.xservo.xmt.nsg13_lv_pmos[ids] @n.xdut.xservo.xma.nsg13_lv_pmos[ids] @n.xdut.xservo.xmb.nsg13_lv_pmos[ids] @n.xdut.xservo.xms.nsg13_lv_nmos[ids] i(vgmp) i(vgmn) )
 * nodes behind megohm feeds and filters, and the servo integrator; the budget's nodes first, in the
 * order of the release budget, where in stands for in against ref
-set slownodes = ( in xdut.xgm.gpi xdut.xmain.gp xdut.xaux.pg xdut.xservo.vint xdut.xservo.vbnl xdut.xservo.vrefl xdut.xservo.prefl xdut.xservo.nrefl xdut.ref xdut.xgm.gr xdut.vbpc xdut.vbp )
+set slownodes = ( in xdut.xgm.gpi xdut.xmain.gp xdut.xaux.pg xdut.xservo.vint xdut.xservo.vbnl xdut.xservo.vrefl xdut.xservo.prefl xdut.xservo.nrefl xdut.ref xdut.xgm.gr xdut.vbpc xdut.vbp xdut.vbn xdut.vbpm xdut.xaux.vbpm )
 set budgetnodes = 9
 
 * each node's sensitivity in uA per mV and its share in mV, from the include
