@@ -30,16 +30,13 @@ XMP8 pcasc pcasc vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u 
 
 * CASCODE GATE DECOUPLING
 * Without it the reference noise on the cascode line reached outn above the main loop bandwidth.
-* 11 pF on about 30 kOhm, a 500 kHz pole and a time constant of 0.33 us, inside the settle interval. Each line is decoupled to the rail
+* 5.5 pF on about 30 kOhm, a 1 MHz pole and a time constant of 0.17 us. 11 pF left vbpc 9 mV off
+* when settle fell at slow, and the main input 3.7 mV off with it. Each line is decoupled to the rail
 * opposite its diode, which then charges it hard during the ramp.
 XCPC1 vbpc vss cap_cmim w=30u l=30u
 XCPC2 vbpc vss cap_cmim w=30u l=30u
 XCPC3 vbpc vss cap_cmim w=30u l=30u
 XCPC4 vbpc vss cap_cmim w=30u l=30u
-XCPC5 vbpc vss cap_cmim w=30u l=30u
-XCPC6 vbpc vss cap_cmim w=30u l=30u
-XCPC7 vbpc vss cap_cmim w=30u l=30u
-XCPC8 vbpc vss cap_cmim w=30u l=30u
 
 * SUPPLY DETECTOR
 * XMD2 outruns XMNL2, a copy of the XMD1 current, once the share of vdd across the XRDT segments reaches

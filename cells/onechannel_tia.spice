@@ -22,7 +22,8 @@ xmain in outn fbmain vdd vss vbn vbpc settle vbpm tia_main
 * AUXILIARY PATH
 xreplica ref vdd vss vbpm vbpc dc_replica
 xgm in ref sum vddgm vssgm vbp boost settle gm_aux
-xaux sum outp fbaux vdd vss vbn vbpc settle tia_aux
+* tia_aux's gate opens when the servo's fast mode ends, as pg follows sum while the servo acquires
+xaux sum outp fbaux vdd vss vbn vbpc fast tia_aux
 
 * OFFSET SERVO
 xservo outp outn corr vdd vss vbn settle fast servo
