@@ -82,7 +82,7 @@ foreach b $branches
   save {$b}
 end
 let tstop = $ramp + 5e-6
-tran 2n $&tstop 0 20n uic
+tran 1n $&tstop 0 10n uic
 * vectors of the new plot
 let rampend = $ramp
 let ramp_us = rampend*1e6

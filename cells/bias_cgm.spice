@@ -155,7 +155,7 @@ XMNE3 settle sd2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.6
 XMPE3 settle sd2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMND2 settled settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPD2 settled settle vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ weak, sets the delay
-XMCD2 vss settled vss vss sg13_lv_nmos w=7u l=10u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u   $ about 0.7 pF of gate
+XMCD2 vss settled vss vss sg13_lv_nmos w=12u l=10u ng=2 ad=2.04p as=4.08p pd=14.68u ps=28.36u   $ about 1.2 pF of gate, a 0.35 us hold so that sum is final before tia_aux's gate opens
 XMNF1 fd1 settled vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPF1 fd1 settled vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMNF2 fd2 fd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
