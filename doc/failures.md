@@ -203,6 +203,23 @@ The start-up testbench prints a release budget: each slow node's error 0.1 us af
 - The whole run on commit d071a41, after the noise fix of the servo's zero, gives 2.22, 185 and 36 us, and 2.69, 365 and 59 us skewed by 6.7 mV.
 - Why the next fix does not fit here: the leakage drop needs a release node that carries the same drop (a replica gate with matched leakage per area behind a matched resistance), the helper needs a copy trimmed to 0.1 mV or a hold loop on `vbp`, and a faster normal-mode servo costs droop on the 31 ns pulse. Each is a new circuit with its own review, so the rows startup and startup_skew stay open with the figures above.
 
+## Start-up, release at final values
+
+The sequence of the section Start-up sequence of the architecture: local bias diodes for the gates of tia_main and tia_aux, gm_aux's boost ended on `boost`, gates and servo filters released when `settle` falls, the servo's fast mode ended when `fast` falls a hold later, and `settle` held while the supply still rises. The startup testbench prints each slow node's error 0.1 us after its release and at 3 us beside its share of one release budget, which `make release` takes from the model: 2% of the smaller steered branch at slow with a 3 sigma skew is 1.26 uA, split equally among nine nodes. Each attempt is a `startup` and `startup_ramp` run at typ, slow and fast on the extracted gm_aux.
+
+### Attempt 1, commit 629a6ad
+- Change: the first cut of each block. Local diodes on `vbn` with cascoded copies of the gate PMOS, feeds of 0.26 to 0.44 MOhm with more coupling for the same R C^2, dummy-compensated gate and filter switches, a fast pair that leaves the integrator mirror's current alone when it ends, and a rise detector that restarts the settle timer.
+- Result: startup 11.6 us at typ, 28.4 at slow and 1.10 at fast. Skewed, 15.0, 37.2 and 1.10 us. After a 10 us ramp 1.12 and 1.00 us at typ and fast, after a 100 us ramp 0.96 and 0.84 us. The slow ramp run stopped on too small a timestep at node `in`.
+- Budget at typ: `pg` -3.2 mV at release and -3.1 mV at 3 us, which holds tia_aux's own branches outside 2% until 11.6 us, `vint` -3.3 and -1.0 mV, `gpi` -0.46 and -0.54 mV. Every other node within 0.25 mV.
+- Budget at slow: `gp` -2.0 mV, `gpi` -2.7 mV and `pg` -2.8 mV at release, while their diodes were within 0.34 mV, and `vint` -17.7 mV when `fast` fell at 2.33 us, -12.5 mV at 3 us. The steered branches were 26 uA off, 19 uA at 3 us.
+- Budget at fast: every gate within 0.26 mV and `pg` -0.74 mV. The steered branches stayed within 1.5 uA, well inside their 4 to 6 uA, although the sum of the parts is 6 uA. The sum takes every part at its worst sign and counts `gp` twice, so it bounds the branches from far above.
+
+### Attempt 2, commit 7818105
+- Change: tia_aux's gate opens when `fast` falls, once the servo has acquired, and the cascode line's decoupling falls from 11 to 5.5 pF, which had left `vbpc` 9 mV off when `settle` fell at slow.
+- Result: startup 2.60 us at typ, 38.9 at slow and 1.10 at fast. Skewed, 4.98, 38.9 and 1.10 us. After a 100 us ramp 1.36 us at slow. After a 10 us ramp 5 us or more at slow, and the typ and fast ramp runs stopped on too small a timestep at node `in`.
+- Budget at typ: `pg` -2.1 mV at its release and -1.2 mV at 3 us, because tia_aux's diode node was dragged 1.8 mV by the coupling of `pg` to `sum` while its switch was still closed, `vint` -3.0 and -1.0 mV, `gp` -0.43 mV, `gpi` -0.58 mV. tia_aux's NMOS left 2% last.
+- Budget at slow: `vbpc` and both diodes within 0.4 mV at release, yet `gp` -2.7 mV, `gpi` -2.9 mV and `pg` -2.6 mV. The gates lag their diodes while `settle` is high, because at slow both halves of each switch sit near threshold and `in` and `sum` still move. `in` sits 2.2 mV high as tia_main answers the low `gp`, and `vint` is -17.6 mV when `fast` falls.
+
 ## Testbenches
 
 ### Whole-circuit operating point
