@@ -60,15 +60,15 @@ let band = release_band_ua
 set budgetplot = $curplot
 
 * CASES
-* Matched first, then the threshold of the replica's input NMOS moved by plus and minus 6.7 mV, which
-* asks the servo for about plus and minus 60 uA, three sigma of its steered current in the offset run
-* at typ (sigma 20 uA over 30 samples).
+* Matched first, then the threshold of the replica's input NMOS moved by plus and minus 5.8 mV, which
+* asks the servo for about plus and minus 52 uA, three sigma of its steered current in the offset run
+* at typ (sigma 17.3 uA over 30 samples), at 8.9 uA per mV of the replica's threshold.
 * gm_aux is simulated from its layout, whose devices carry no schematic names, so the skew sits in
 * dc_replica, where it moves ref and asks gm_aux for the same current. Each case runs from a reset,
 * which drops the saves.
 set overall = 0
 set skewfigure = 1
-foreach skew 0 0.0067 -0.0067
+foreach skew 0 0.0058 -0.0058
 reset
 save v(vdd) i(vdd) v(settle) v(fast)
 foreach b $branches

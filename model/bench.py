@@ -21,6 +21,9 @@ SERVO = ["gs_1k_s", "gs_10k_s", "cout_f", "op_corr_ua", "op_balance_mv", "i_tail
          "offset_per_vt_xm3", "offset_per_vt_xm4",
          "gm_a_s", "gm_b_s", "gm_t_s", "gm_sink_s", "gm_f_s", "gm_fb_s", "rt_ohm", "rs_ohm"]
 
+# ports of a stage after settle
+EXTRA_PORTS = {"tia_main": "vbpm", "tia_aux": ""}
+
 # fit bands: where each source reaches the output
 STAGE_FIT_HZ = (3e4, 3e7)
 GM_FIT_HZ = (1e5, 3e7)
@@ -47,7 +50,7 @@ def simulate(name, deck, includes, stage=None):
     body = [lines[0]] + [f".include {path}" for path in includes] + lines[1:]
     text = "\n".join(body) + "\n"
     if stage:
-        text = text.replace("STAGE", stage)
+        text = text.replace("PORTS", EXTRA_PORTS[stage]).replace("STAGE", stage)
     open(os.path.join(folder, "run.sp"), "w").write(text)
     with open(os.path.join(folder, "run.log"), "w") as log:
         code = subprocess.call(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

@@ -16,7 +16,8 @@ cin src in 1
 
 * LOOP BREAK
 * The inductor closes the loop at DC only. vfb drives fb for the feedback admittance.
-xdut in out fb vdd 0 vbp vbpc settle STAGE
+* tia_main also gives its local diode's node, which dc_replica takes
+xdut in out fb vdd 0 vbn vbpc settle PORTS STAGE
 lbreak out fb 1k
 vfb fb fbc dc 0 ac 0
 cbreak fbc 0 1
