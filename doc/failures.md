@@ -220,6 +220,19 @@ The sequence of the section Start-up sequence of the architecture: local bias di
 - Budget at typ: `pg` -2.1 mV at its release and -1.2 mV at 3 us, because tia_aux's diode node was dragged 1.8 mV by the coupling of `pg` to `sum` while its switch was still closed, `vint` -3.0 and -1.0 mV, `gp` -0.43 mV, `gpi` -0.58 mV. tia_aux's NMOS left 2% last.
 - Budget at slow: `vbpc` and both diodes within 0.4 mV at release, yet `gp` -2.7 mV, `gpi` -2.9 mV and `pg` -2.6 mV. The gates lag their diodes while `settle` is high, because at slow both halves of each switch sit near threshold and `in` and `sum` still move. `in` sits 2.2 mV high as tia_main answers the low `gp`, and `vint` is -17.6 mV when `fast` falls.
 
+### Attempt 3, commit 3064fee
+- Change: the hold from `settle` to `fast` grows from about 0.2 to 0.35 us (1.2 pF on the delay node), so that the servo ends its acquisition and `sum` is final before tia_aux's gate opens. `fast` falls at 2.30, 2.46 and 2.24 us at typ, slow and fast.
+- Result: startup 1.31 us at typ, 38.9 at slow and 1.24 at fast, met at typ and fast. Skewed by 6.7 mV, 1.31, 39.0 and 1.24 us. After a 10 us ramp 1.26, 5 or more and 1.15 us, after a 100 us ramp 1.15, 1.40 and 0.99 us.
+- Budget at typ: `vint` -0.56 mV when `fast` falls and 0.21 mV at 3 us, `pg` -2.1 and -0.66 mV, `gp` -0.43 mV and `gpi` -0.58 mV. The steered branches are 1.9 uA off when `fast` falls and 0.5 uA at 3 us, inside their 4.1 uA.
+- Budget at slow: unchanged at the gates, `gp` -2.7 mV, `gpi` -2.9 mV and `pg` -2.6 mV at release, and `vint` -8.0 mV when `fast` falls, -5.5 mV at 3 us. The steered branches are 13 uA off when `fast` falls and 9.8 uA at 3 us, against 2.6 uA.
+- Budget at fast: every node within 0.5 mV, the steered branches within 0.9 uA.
+- At typ the gates exceed their shares of the budget (0.007 to 0.013 mV) by thirty to sixty times while every branch is within 2%. The shares come from open-loop sensitivities, equal parts and `gp` counted twice, so they are far stricter than the branches need.
+
+### Bound at slow
+- Node and error: at slow both halves of each gate switch sit near threshold, since the gates sit 0.5 to 0.55 V below `vdd`. While `settle` is high `in` and `sum` still move, and the coupling capacitors pull the gates 2.6 to 2.9 mV behind their diodes through the weak switches (`gp`, `gpi` and `pg` of attempt 3). The diodes themselves are within 0.03 mV of their finals, and `vbpc` within 0.4 mV.
+- Time constant: each gate relaxes through its feed. With R C^2 held near 8.8e-16 ohm F^2 and about 40 pF of coupling on `gp` behind 0.44 MOhm, R C is near 20 us, and tia_main's branches leave 2% only at 38.9 us.
+- What no change of this sequence reaches: a release step of 2.7 mV settles to the 0.4 mV that tia_main's branches allow only after 1.9 R C. For that to fit in 2 us, R C would be 1 us, which at the same R C^2 needs 880 pF of coupling on each gate. A later `settle` does not help either, because `fast` already falls at 2.46 us at slow against the 2.5 us of the sequence. The next step is a switch that is fully on at slow (a boosted gate drive, or a precharge amplifier that forces each gate onto its diode), which is a new circuit.
+
 ## Testbenches
 
 ### Whole-circuit operating point
