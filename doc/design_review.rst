@@ -132,3 +132,73 @@ Findings of the review of the first circuit
      - The skew sits on the replica's input NMOS, because the extracted gm_aux has no schematic device names, and is sized at 6.7 mV, which asks the servo for 60 uA, three sigma of its steered current.
      - Offset run at typ (30 samples, commit 43ef21a): steered current sigma 21.4 uA, and 2.8 mV on the replica moved the steered current by 25 uA. Row ``startup_skew`` as in D1. The 130 uA case, outside CI, holds both branches at 29 uA or more at every corner (Crossings and corners).
 
+
+Findings of the review of the drawn core and the model
+------------------------------------------------------
+
+Figures come from the whole ``signoff run signoff/tia.toml`` of 24 December 2026 on commit 8033267, with gm_aux extracted from its redrawn layout, unless a row names another run. ``signoff run signoff/gm_aux.toml`` in the same run ended SIGNOFF PASS. The plain operating point of that run stopped on a nodeset of a removed node. The op and psr rows below come from ``signoff sim signoff/tia.toml op psr`` at typ, slow and fast on the fixed nodesets of commit 3b579bc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and result
+   * - E1
+     - Slow nodes were released away from their final values, 1 to 58 mV.
+     - high
+     - Local bias diodes on ``vbn`` for the gates of tia_main and tia_aux, each the precharge source and the far end of its feed. Gates and servo filters released when ``settle`` falls, through switches with half-size dummies. Feeds of 0.26 to 0.44 MOhm with more coupling for about the same R C^2.
+     - Rows ``startup`` 1.31, 38.9 and 1.24 us and ``startup_skew`` 1.31, 39.0 and 1.24 us at typ, slow and fast. Met at typ and fast, open at slow after three attempts (Design failures, section Start-up, release at final values, with the bound). The testbench prints every slow node's error beside its share.
+   * - E2
+     - A slower supply ramp left the channel dead for hundreds of us.
+     - high
+     - A rise detector restarts the settle timer while the supply still rises, and the timeout is gone.
+     - Own rows ``startup_ramp100`` 1.15, 1.40 and 0.99 us, met, and ``startup_ramp10`` 1.26 and 1.15 us at typ and fast, open at slow (5 us or more) by the same gate lag as ``startup``.
+   * - E3
+     - Supply ripple reaches ``outp - outn`` amplified.
+     - high
+     - Open, its design waits for a later issue. No row yet.
+     - ``psr`` testbench, ``outp - outn`` per volt on ``vdd``: +4.8, +11.8 and +24.3 dB at 100 kHz, 1 MHz and 10 MHz at typ, +5.6, +11.1 and +24.2 dB at slow, +3.3, +11.9 and +24.0 dB at fast. At 1 MHz ``outp`` carries +11 to +12.5 dB and ``outn`` -0.6 to +0.6 dB.
+   * - E4
+     - ``vbnc`` with 11 pF was generated and used by no block.
+     - low
+     - Removed from bias_cgm and every port list (commit ec00112).
+     - ``supply_current`` 2.60 mA at typ against 2.50 mA before, within the 0.3 mA that the change may spend. ``op_supply`` 2.59, 1.81 and 3.74 mA at typ, slow and fast.
+   * - E5
+     - The model read netlists through the layout package.
+     - low
+     - The reader moved to ``tools/netlist.py``, which the model and ``layout/gm_aux.py`` both import.
+     - ``make unit``: ``tests/test_model.py`` passed, and ``make layout`` drew gm_aux from the same reader.
+   * - E6
+     - ``make datasheet`` stopped on a fresh machine without matplotlib.
+     - low
+     - ``.ci/run`` installs matplotlib.
+     - ``tests/test_plots.py`` runs ``tools/plots.py`` on thinned plot runs of commit ec00112 in ``tests/cases/plots``, and on a garbled line and a missing corner, which stop it.
+   * - F1
+     - Per-node budgets each took the whole band.
+     - high
+     - One budget, 2% of the smaller steered branch at slow with a 3 sigma skew (1.22 uA), split equally among nine nodes, with sensitivities from the model (``make release``, ``benches/release_budget.inc``).
+     - The startup testbench prints each node's error and share and the steered branches' own errors. The gates exceed their shares at typ while every branch is within 2%, because the shares take open-loop sensitivities and count ``gp`` twice (Design failures, attempt 3).
+   * - F2
+     - ``gpi`` had no precharge node that met the rule.
+     - high
+     - gm_aux's boost ends on ``boost``, 0.4 to 0.5 us before ``settle`` falls, and ``gpi`` is released with the other gates, fed from ``gr``.
+     - ``gpi`` error 0.1 us after release and at 3 us in attempt 3: -0.58 and -0.57 mV at typ, -2.9 and -2.8 mV at slow, -0.23 and -0.22 mV at fast.
+   * - F3
+     - A restarted timer could miss 2 us or re-raise ``settle`` in operation.
+     - high
+     - ``settle`` is latched low once it falls and re-armed only by the supply detector falling below its trip.
+     - ``bias_ramp`` block testbench (``benches/design.toml``, typ, commit 3b579bc): a 20 mV step 50 us after start-up leaves ``settle`` low (no restart), and a brown-out re-arms it. ``fast`` falls at 2.30, 2.46 and 2.24 us at typ, slow and fast on the 1 us ramp. At the four crossings ``fast`` falls at 2.32 to 2.63 us, and on mismatch samples ``settle`` up to 2.88 us at ff_wcs_cold, so the 2.5 us target is missed at the long end (Crossings and corners).
+   * - F4
+     - The servo's mode change was not bumpless.
+     - medium
+     - The fast pair has its own composite mirror and is cut from ``vint`` when ``fast`` falls, with its tail never switched, so the integrator mirror keeps its current.
+     - ``vint`` 0.1 us after ``fast`` falls in attempt 3: -0.56 mV at typ, -8.0 mV at slow (acquisition not finished after the gates' release steps), 0.32 mV at fast. ``pm_servo_fast`` 94.3, 109.8 and 67.6 deg.
+   * - F5
+     - Separate bias diodes would break ``ref`` tracking ``in``.
+     - high
+     - tia_main's local diode also sets dc_replica's PMOS gate.
+     - ``offset`` -4.09 to 3.31 mV (3 sigma of 30 samples at typ). The offset run of commit 7818105 gave a steered current sigma of 17.3 uA, so ``startup_skew`` now skews the replica by 5.8 mV (8.9 uA per mV).

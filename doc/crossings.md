@@ -13,13 +13,17 @@ Runs of 24 December 2026 with `benches/design.toml`, where every block is a sche
 
 ## Blocks
 
-bias_cgm, `bias_startup`:
+bias_cgm, `bias_startup`, rerun on commit 8033267 with the release sequence (its other tables are older):
 
 | Figure | slow_cold | fast_hot_low | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|
-| settle falls (us from the ramp's start, 1.0 to 2.5) | 1.663 | 1.806 | 1.525 | 2.258 |
-| supply at the trip (V) | 0.754 | 0.593 | 0.832 | 0.545 |
-| bias lines within 2% (us after the ramp) | 0.58 | 1.24 | 0.66 | 1.55 |
+| boost falls (us from the ramp's start) | 1.570 | 1.651 | 1.645 | 1.941 |
+| settle falls (us, 1.0 to 2.5) | 1.961 | 2.115 | 2.158 | 2.247 |
+| fast falls (us, aim 2.5 at most) | 2.323 | 2.544 | 2.631 | 2.529 |
+| supply at the trip (V) | 0.750 | 0.590 | 0.826 | 0.543 |
+| bias lines within 2% (us after the ramp) | 0.62 | 0.70 | 0.69 | 0.99 |
+
+With 30 mismatch samples at each crossing `settle` falls between 1.93 and 2.88 us, so the design row settle_fall_mismatch misses at ff_wcs_cold (sample 24, 2.88 us), and `fast` falls later than the 2.5 us target at three crossings. Both are open. They are design figures outside CI and no row of the specification, so they stand here and in the design review, beside the start-up rows of `signoff/pending`.
 
 tia_main, `tia_main_gain`:
 
