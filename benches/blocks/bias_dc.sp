@@ -26,7 +26,7 @@ let ibp_ua = i(vmeasp) * 1e6
 let idiode_n_ua = @n.xdut.xmn5.nsg13_lv_nmos[ids] * 1e6
 let idiode_p_ua = @n.xdut.xmn6.nsg13_lv_nmos[ids] * 1e6
 let icore_ua = @n.xdut.xmn1.nsg13_lv_nmos[ids] * 1e6
-let vds_load_n_v = v(tailn)
+let vds_load_n_v = v(sinkn)
 let vsd_load_p_v = v(vddl) - v(tailp)
 let idd_ua = -i(vdd) * 1e6
 

@@ -13,13 +13,22 @@ Runs of 24 December 2026 with `benches/design.toml`, where every block is a sche
 
 ## Blocks
 
-bias_cgm, `bias_startup`:
+bias_cgm, `bias_startup` and `bias_ramp`, on commit 140a7b7, which restarts the settle timer while the supply still rises and latches `settle` low once it falls. Times are from the start of the ramp, and each spread is over 30 mismatch samples:
 
 | Figure | slow_cold | fast_hot_low | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|
-| settle falls (us from the ramp's start, 1.0 to 2.5) | 1.663 | 1.806 | 1.525 | 2.258 |
-| supply at the trip (V) | 0.754 | 0.593 | 0.832 | 0.545 |
-| bias lines within 2% (us after the ramp) | 0.58 | 1.24 | 0.66 | 1.55 |
+| boost falls, 1 us ramp (us) | 1.592 | 1.514 | 1.512 | 1.634 |
+| settle falls, 1 us ramp (us, 1.0 to 2.5) | 1.984 | 1.978 | 2.024 | 1.940 |
+| fast falls, 1 us ramp (us, at most 2.5) | 2.202 | 2.233 | 2.308 | 2.108 |
+| fast falls over the samples (us) | 2.174 to 2.253 | 2.211 to 2.482 | 2.218 to 2.341 | 2.096 to 2.216 |
+| supply at the trip (V) | 0.750 | 0.590 | 0.826 | 0.543 |
+| bias lines within 2% (us after the ramp) | 0.64 | 0.56 | 0.55 | 0.68 |
+| boost, settle, fast after a 10 us ramp ends (us) | 0.61, 1.00, 1.22 | 0.48, 0.95, 1.20 | 0.43, 0.94, 1.22 | 0.59, 0.89, 1.06 |
+| boost, settle, fast after a 100 us ramp ends (us) | 0.51, 0.90, 1.12 | 0.35, 0.82, 1.07 | 0.52, 1.03, 1.32 | 0.52, 0.83, 0.99 |
+| settle after a 20 mV step at 50 us | low | low | low | low |
+| settle after a dip to 0.3 V | stays low | re-armed | re-armed | re-armed |
+
+At slow_cold a dip to 0.3 V does not re-arm the sequence. The detector's reference branch carries no current at 0.3 V and 0 C, so `detect` cannot fall and `early` stays low. A dip to 0.15 V re-arms it there.
 
 tia_main, `tia_main_gain`:
 
