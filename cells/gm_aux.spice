@@ -61,6 +61,7 @@ XRBI2 xrbi1 gpi vss rhigh w=0.5u l=51u b=0
 
 * GATE SWITCH
 * Transmission gate on settle, with half-size dummies on gpi that take back the channel charge of each half.
+* 16 and 32 um for the 60 pF, where 4 and 8 um left gpi 8 mV behind gr at slow.
 * Both devices are near threshold at slow, where gr sits 0.55 V below vdd. The PMOS well sits at gr, as with
 * the well at vdd the switch stayed near threshold at slow.
 XMSI gpi settle gr vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u

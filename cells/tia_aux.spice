@@ -39,6 +39,7 @@ XMNB vbpm vbn vss vss sg13_lv_nmos w=4.2u l=1u ng=2 as=1.07p ad=0.71p ps=6.9u pd
 
 * SETTLE SWITCH
 * Transmission gate with half-size dummies on pg, which take back the channel charge of each half.
+* Sized as tia_main's for half its coupling capacitance.
 * The PMOS well sits at vbpm, as with the well at vdd the PMOS is near threshold at slow.
 XMS pg settle vbpm vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u
 XMS2 pg settleb vbpm vbpm sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.4u pd=12.7u

@@ -60,6 +60,7 @@ XMNB vbpm vbn vss vss sg13_lv_nmos w=7.7u l=1u ng=4 as=1.64p ad=1.31p ps=10.4u p
 
 * SETTLE SWITCH
 * Transmission gate with half-size dummies on gp, which take back the channel charge of each half.
+* 8 and 16 um hold gp within 1 mV of vbpm at slow before settle falls, where 2 and 4 um left it 20 mV behind.
 * The PMOS well sits at vbpm, as with the well at vdd the PMOS is near threshold at slow.
 XMS1 gp settle vbpm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
 XMS2 gp settleb vbpm vbpm sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
