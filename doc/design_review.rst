@@ -190,8 +190,8 @@ Figures come from the whole ``signoff run signoff/tia.toml`` of 24 December 2026
    * - F3
      - A restarted timer could miss 2 us or re-raise ``settle`` in operation.
      - high
-     - ``settle`` is latched low once it falls and re-armed only by the supply detector falling below its trip.
-     - ``bias_ramp`` block testbench (``benches/design.toml``, typ, commit 3b579bc): a 20 mV step 50 us after start-up leaves ``settle`` low (no restart), and a brown-out re-arms it. ``fast`` falls at 2.30, 2.46 and 2.24 us at typ, slow and fast on the 1 us ramp. At the four crossings ``fast`` falls at 2.32 to 2.63 us, and on mismatch samples ``settle`` up to 2.88 us at ff_wcs_cold, so the 2.5 us target is missed at the long end (Crossings and corners).
+     - ``settle`` is latched low once it falls and re-armed only by the supply detector falling below its trip. The rise detector's cascodes take ``vss``, so the settling of ``vbpc`` no longer restarts the timer late.
+     - ``bias_startup`` and ``bias_ramp`` at the four crossings (``benches/design.toml``, commit b0b15a0): ``fast`` falls at 2.18 to 2.48 us over 30 samples on the 1 us ramp, so the 2.5 us target is met, and 1.20 to 1.35 us and 1.01 to 1.47 us after the end of 10 us and 100 us ramps. A 20 mV step 50 us after start-up leaves ``settle`` low. A dip to 0.3 V re-arms it at three crossings and not at slow_cold, which stays open (Design failures, section Brown-out at slow_cold does not re-arm).
    * - F4
      - The servo's mode change was not bumpless.
      - medium

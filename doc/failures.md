@@ -177,6 +177,16 @@ Each entry is a failure that a simulation showed while the first cut was built, 
 - Cause: above the zero the integrator capacitor shorts to the rails behind XRZ, so its noise reaches the steering gate through the follower.
 - Fix: a transmission gate shorts XRZ once settle falls, since only the fast mode needs the zero. The total at typ fell from 0.541 to 0.495 mV, and the SNR at fast rose from 235 to 261 (commit d071a41).
 
+### Late restart of the settle timer after a ramp
+- Seen: on the 1 us ramp `fast` fell at 2.32 to 2.63 us at the four crossings, and `settle` up to 2.88 us on mismatch samples at ff_wcs_cold, against 2.5 us. Some samples also stopped on a timestep error near a restart.
+- Cause: the rise detector's cascodes took `vbpc`, whose 5.5 pF still settled after the ramp, and the detector read that as a rise and restarted the timer late. `nrising` had no load of its own, and its edge fell below the minimum timestep.
+- Fix: both cascodes on `vss`, a stronger restart inverter with XMRP1 at l=0.4u, 2 fF of wire load on `nrising`, and a hold of 1 pF instead of 1.2 pF before `fast` falls. `fast` now falls at 2.18 to 2.48 us over 30 samples at each crossing (`bias_startup`, commit b0b15a0).
+
+### Brown-out at slow_cold does not re-arm
+- Seen: a dip to 0.3 V for 2 us leaves `settle` low at slow_cold. The other three crossings re-arm, and `settle` falls again about 1.0 us after the dip.
+- Cause: at 0.3 V and 0 C the detector's reference branch carries only picoamperes, so `detect` falls only from 0.36 to 0.23 V and `early` stays low. The timer discharges only to 0.42 V. A dip to 0.15 V re-arms it (Crossings and corners).
+- Open: a timer discharge gated by the supply reaches only about `vdd` plus one PMOS threshold and gives a short partial restart. Row `brownout_rearm` of `benches/design.toml` stands in `signoff/pending`.
+
 ## Start-up
 
 The start-up testbench prints a release budget: each slow node's error 0.1 us after settle falls and at 3 us, against its value at 5 ms. Each attempt below is a whole `startup` run at typ, slow and fast, on the extracted gm_aux.
