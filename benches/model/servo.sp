@@ -38,15 +38,15 @@ xdut outp outn corr vdd 0 vbn settle settle servo
 op
 let op_corr_ua = 1e6*i(lcorr)
 let op_balance_mv = 1e3*(v(outp) - v(outn))
-echo "op_corr_ua = $&op_corr_ua"
-echo "op_balance_mv = $&op_balance_mv"
+set op_corr_ua = "$&op_corr_ua"
+set op_balance_mv = "$&op_balance_mv"
 
 * RANGE
 * the steered tail against the fixed sink at corr
 let i_tail_ua = 1e6*abs(@n.xdut.xmt.nsg13_lv_pmos[ids])
 let i_sink_ua = 1e6*abs(@n.xdut.xms.nsg13_lv_nmos[ids])
-echo "i_tail_ua = $&i_tail_ua"
-echo "i_sink_ua = $&i_sink_ua"
+set i_tail_ua = "$&i_tail_ua"
+set i_sink_ua = "$&i_sink_ua"
 
 * STEERING
 * small-signal figures for the start-up release budget
@@ -58,53 +58,53 @@ let gm_f_s = @n.xdut.xmf.nsg13_lv_nmos[gm]
 let gm_fb_s = @n.xdut.xmfb.nsg13_lv_nmos[gm]
 let rt_ohm = (v(vdd) - v(xdut.st))/abs(@n.xdut.xmt.nsg13_lv_pmos[ids])
 let rs_ohm = v(xdut.ss)/abs(@n.xdut.xms.nsg13_lv_nmos[ids])
-echo "gm_a_s = $&gm_a_s"
-echo "gm_b_s = $&gm_b_s"
-echo "gm_t_s = $&gm_t_s"
-echo "gm_sink_s = $&gm_sink_s"
-echo "gm_f_s = $&gm_f_s"
-echo "gm_fb_s = $&gm_fb_s"
-echo "rt_ohm = $&rt_ohm"
-echo "rs_ohm = $&rs_ohm"
+set gm_a_s = "$&gm_a_s"
+set gm_b_s = "$&gm_b_s"
+set gm_t_s = "$&gm_t_s"
+set gm_sink_s = "$&gm_sink_s"
+set gm_f_s = "$&gm_f_s"
+set gm_fb_s = "$&gm_fb_s"
+set rt_ohm = "$&rt_ohm"
+set rs_ohm = "$&rs_ohm"
 
 * OFFSET SENSITIVITY
 * shift of outp - outn at balance for 1 mV on the threshold of each input and mirror device
 alter @n.xdut.xm1a.nsg13_lv_nmos[delvto] = 1m
 op
 let shift = (v(outp) - v(outn) - op1.op_balance_mv/1000)/1m
-echo "offset_per_vt_xm1a = $&shift"
+set offset_per_vt_xm1a = "$&shift"
 alter @n.xdut.xm1a.nsg13_lv_nmos[delvto] = 0
 alter @n.xdut.xm1b.nsg13_lv_nmos[delvto] = 1m
 op
 let shift = (v(outp) - v(outn) - op1.op_balance_mv/1000)/1m
-echo "offset_per_vt_xm1b = $&shift"
+set offset_per_vt_xm1b = "$&shift"
 alter @n.xdut.xm1b.nsg13_lv_nmos[delvto] = 0
 alter @n.xdut.xm2a.nsg13_lv_nmos[delvto] = 1m
 op
 let shift = (v(outp) - v(outn) - op1.op_balance_mv/1000)/1m
-echo "offset_per_vt_xm2a = $&shift"
+set offset_per_vt_xm2a = "$&shift"
 alter @n.xdut.xm2a.nsg13_lv_nmos[delvto] = 0
 alter @n.xdut.xm2b.nsg13_lv_nmos[delvto] = 1m
 op
 let shift = (v(outp) - v(outn) - op1.op_balance_mv/1000)/1m
-echo "offset_per_vt_xm2b = $&shift"
+set offset_per_vt_xm2b = "$&shift"
 alter @n.xdut.xm2b.nsg13_lv_nmos[delvto] = 0
 alter @n.xdut.xm3.nsg13_lv_pmos[delvto] = 1m
 op
 let shift = (v(outp) - v(outn) - op1.op_balance_mv/1000)/1m
-echo "offset_per_vt_xm3 = $&shift"
+set offset_per_vt_xm3 = "$&shift"
 alter @n.xdut.xm3.nsg13_lv_pmos[delvto] = 0
 alter @n.xdut.xm4.nsg13_lv_pmos[delvto] = 1m
 op
 let shift = (v(outp) - v(outn) - op1.op_balance_mv/1000)/1m
-echo "offset_per_vt_xm4 = $&shift"
+set offset_per_vt_xm4 = "$&shift"
 alter @n.xdut.xm4.nsg13_lv_pmos[delvto] = 0
 
 * OUTPUT CAPACITANCE
 alter vsense acmag = 1
 ac lin 1 1meg 1meg
 let cout_f = abs(imag(i(vsense)))/(2*pi*1e6)
-echo "cout_f = $&cout_f"
+set cout_f = "$&cout_f"
 alter vsense acmag = 0
 
 * TRANSCONDUCTANCE
@@ -112,11 +112,10 @@ alter vsense acmag = 0
 alter vdrive acmag = 1
 ac lin 1 1k 1k
 let gs = abs(i(vsense))
-set gs_1k = "$&gs"
+set gs_1k_s = "$&gs"
 ac lin 1 10k 10k
 let gs = abs(i(vsense))
-echo "gs_1k_s = $gs_1k"
-echo "gs_10k_s = $&gs"
+set gs_10k_s = "$&gs"
 
 * OUTPUT NOISE
 * density of the current into corr, A^2/Hz
@@ -124,5 +123,30 @@ noise v(sense) vdrive dec 10 1k 100meg
 setplot previous
 let in2 = onoise_spectrum*onoise_spectrum
 wrdata in2.txt in2
+
+* FIGURES
+* Printed after the last analysis. ngspice's warnings on stderr can land inside a line that
+* stdout still buffers, which garbled a figure printed between two operating points.
+echo "op_corr_ua = $op_corr_ua"
+echo "op_balance_mv = $op_balance_mv"
+echo "i_tail_ua = $i_tail_ua"
+echo "i_sink_ua = $i_sink_ua"
+echo "gm_a_s = $gm_a_s"
+echo "gm_b_s = $gm_b_s"
+echo "gm_t_s = $gm_t_s"
+echo "gm_sink_s = $gm_sink_s"
+echo "gm_f_s = $gm_f_s"
+echo "gm_fb_s = $gm_fb_s"
+echo "rt_ohm = $rt_ohm"
+echo "rs_ohm = $rs_ohm"
+echo "offset_per_vt_xm1a = $offset_per_vt_xm1a"
+echo "offset_per_vt_xm1b = $offset_per_vt_xm1b"
+echo "offset_per_vt_xm2a = $offset_per_vt_xm2a"
+echo "offset_per_vt_xm2b = $offset_per_vt_xm2b"
+echo "offset_per_vt_xm3 = $offset_per_vt_xm3"
+echo "offset_per_vt_xm4 = $offset_per_vt_xm4"
+echo "cout_f = $cout_f"
+echo "gs_1k_s = $gs_1k_s"
+echo "gs_10k_s = $gs_10k_s"
 .endc
 .end
