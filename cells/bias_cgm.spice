@@ -92,14 +92,15 @@ XMPD qbias pcore vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XMNB qbias qbias vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * RISE DETECTOR
-* XCS couples the supply onto sense, and XMI1 with XCF integrates its rise onto integ, about 10
-* times larger. zero shorts integ to sense, which sets both to the Vgs of XMI1 at its load and
+* XCS couples the supply onto sense, and XMI1 with XCF integrates its rise onto integ, by up to
+* their ratio of 20. zero shorts integ to sense, which sets both to the Vgs of XMI1 at its load and
 * clears the offset. XMI2 is 1.05 times XMI1 on an equal load and drains at a higher Vds, so rising
-* goes high once integ has fallen 10 to 18 mV, a rise of 1 to 2 mV on vdd since the last restart.
-* Their mismatch, 1.4 mV sigma, is divided by the same gain.
+* goes high once integ has fallen 10 to 18 mV, a rise of about 1 mV on vdd since the last restart.
+* The ratio is kept low because the bias core still settles after the ramp, and a load drift of
+* about 2% on XMI1 reads as a rise.
 * XMI1 runs in weak inversion, so sense sits near 0.25 V, where XMZ still closes on a 0.7 V supply.
 XCS vdd sense cap_cmim w=18u l=18u   $ 0.5 pF, small against the 4 uA of XMI1 on a fast ramp
-XCF integ sense cap_cmim w=2.5u l=2.5u   $ 10 fF
+XCF integ sense cap_cmim w=4u l=4u   $ 25 fF
 XMI1 integ sense vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 XML1 load1 pcore vdd vdd sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ 4 uA, for a fast reset
 XMLC1 integ vss load1 vdd sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ cascode, for gain
@@ -107,6 +108,9 @@ XMLC1 integ vss load1 vdd sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.6
 * restarted the timer late.
 XMZ integ zero sense vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMZE integ early sense vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ held below the trip
+* XMZ's channel charge on sense is integrated onto XCF and crept integ down to the restart
+* threshold after the last release, which restarted the timer 0.4 us late at ss, wcs and 70 C.
+XMZD sense nzero sense vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ half-size dummy
 XMI2 rising integ vss vss sg13_lv_nmos w=8.4u l=2u ng=1 ad=2.86p as=2.86p pd=18.48u ps=18.48u   $ small gate, so a reset error shows within 0.2 us
 XML2 load2 pcore vdd vdd sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ 4 uA
 XMLC2 rising vss load2 vdd sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
