@@ -13,24 +13,24 @@ Runs of 24 December 2026 with `benches/design.toml`, where every block is a sche
 
 ## Blocks
 
-bias_cgm, `bias_startup` and `bias_ramp`, on commit b0b15a0. Its rise detector's cascodes take `vss`, and the hold before `fast` falls is 1 pF. Times are from the start of the ramp, and each spread is over 30 mismatch samples:
+bias_cgm, `bias_startup` and `bias_ramp`, on the netlist of commit f439195. Its rise detector's cascodes take `vss`, its feedback capacitor is 25 fF with a half-size dummy on `sense`, and the hold before `fast` falls is 1 pF. Times are from the start of the ramp, and each spread is over 30 mismatch samples:
 
 | Figure | slow_cold | fast_hot_low | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|
-| boost falls, 1 us ramp (us) | 1.625 | 1.548 | 1.542 | 1.673 |
-| settle falls, 1 us ramp (us, 1.0 to 2.5) | 2.017 | 2.012 | 2.055 | 1.979 |
-| settle falls over the samples (us) | 1.983 to 2.043 | 1.972 to 2.080 | 1.919 to 2.076 | 1.944 to 2.012 |
-| fast falls, 1 us ramp (us, at most 2.5) | 2.318 | 2.368 | 2.448 | 2.214 |
-| fast falls over the samples (us) | 2.286 to 2.352 | 2.327 to 2.427 | 2.320 to 2.477 | 2.177 to 2.250 |
+| boost falls, 1 us ramp (us) | 1.627 | 1.550 | 1.551 | 1.676 |
+| settle falls, 1 us ramp (us, 1.0 to 2.5) | 2.018 | 2.015 | 2.063 | 1.982 |
+| settle falls over the samples (us) | 1.972 to 2.045 | 1.981 to 2.073 | 1.934 to 2.057 | 1.937 to 2.014 |
+| fast falls, 1 us ramp (us, at most 2.5) | 2.320 | 2.371 | 2.456 | 2.217 |
+| fast falls over the samples (us) | 2.265 to 2.348 | 2.333 to 2.426 | 2.318 to 2.454 | 2.176 to 2.249 |
 | supply at the trip (V) | 0.750 | 0.590 | 0.826 | 0.543 |
-| bias lines within 2% (us after the ramp) | 0.67 | 0.59 | 0.58 | 0.72 |
-| boost, settle, fast after a 10 us ramp ends (us) | 0.58, 0.97, 1.27 | 0.50, 0.97, 1.32 | 0.44, 0.95, 1.35 | 0.66, 0.97, 1.20 |
-| boost, settle, fast after a 100 us ramp ends (us) | 0.31, 0.71, 1.01 | 0.65, 1.11, 1.47 | 0.35, 0.86, 1.26 | 0.61, 0.91, 1.15 |
+| bias lines within 2% (us after the ramp) | 0.67 | 0.59 | 0.59 | 0.73 |
+| boost, settle, fast after a 10 us ramp ends (us) | 0.66, 1.05, 1.35 | 0.62, 1.08, 1.44 | 0.41, 0.92, 1.31 | 0.66, 0.96, 1.20 |
+| boost, settle, fast after a 100 us ramp ends (us) | 0.46, 0.85, 1.15 | 0.49, 0.96, 1.32 | 0.40, 0.92, 1.31 | 0.67, 0.98, 1.22 |
 | settle after a 20 mV step at 50 us | low | low | low | low |
 | settle after a dip to 0.3 V | stays low | re-armed | re-armed | re-armed |
-| settle falls after the dip ends (us) | none | 1.04 | 1.02 | 0.99 |
+| settle falls after the dip ends (us) | none | 1.04 | 1.02 | 1.00 |
 
-Rows `settle_fall_mismatch`, `fast_fall`, `ramp_10us`, `ramp_100us`, `settle_after_100us` and `step_latched` of `benches/design.toml` are met at the four crossings. Row `brownout_rearm` is missed at slow_cold and stands open in `signoff/pending`. At 0.3 V and 0 C every device of the detector is deep in subthreshold, and its reference branch carries only picoamperes. `detect` drifts only from 0.36 to 0.23 V over the 2 us dip, so `early` stays low and `armed` stays high. The timer discharges only to 0.42 V and is still above its threshold when the supply returns. The `bias_ramp` deck run once at slow_cold with the dip at 0.15 V re-arms it, and `settle` falls 0.93 us after the dip.
+Rows `settle_fall_mismatch`, `fast_fall`, `ramp_10us`, `ramp_100us`, `settle_after_100us` and `step_latched` of `benches/design.toml` are met at the four crossings. Row `brownout_rearm` is missed at slow_cold and stands open in `signoff/pending`. At 0.3 V and 0 C every device of the detector is deep in subthreshold, and its reference branch carries only picoamperes. `detect` drifts only from 0.36 to 0.23 V over the 2 us dip, so `early` stays low and `armed` stays high. The timer discharges only to 0.42 V and is still above its threshold when the supply returns. The `bias_ramp` deck of commit b0b15a0, run once at slow_cold with the dip at 0.15 V, re-arms it, and `settle` falls 0.93 us after the dip.
 
 tia_main, `tia_main_gain`:
 

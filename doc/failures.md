@@ -180,7 +180,12 @@ Each entry is a failure that a simulation showed while the first cut was built, 
 ### Late restart of the settle timer after a ramp
 - Seen: on the 1 us ramp `fast` fell at 2.32 to 2.63 us at the four crossings, and `settle` up to 2.88 us on mismatch samples at ff_wcs_cold, against 2.5 us. Some samples also stopped on a timestep error near a restart.
 - Cause: the rise detector's cascodes took `vbpc`, whose 5.5 pF still settled after the ramp, and the detector read that as a rise and restarted the timer late. `nrising` had no load of its own, and its edge fell below the minimum timestep.
-- Fix: both cascodes on `vss`, a stronger restart inverter with XMRP1 at l=0.4u, 2 fF of wire load on `nrising`, and a hold of 1 pF instead of 1.2 pF before `fast` falls. `fast` now falls at 2.18 to 2.48 us over 30 samples at each crossing (`bias_startup`, commit b0b15a0).
+- Fix: both cascodes on `vss`, a stronger restart inverter with XMRP1 at l=0.4u, 2 fF of wire load on `nrising`, and a hold of 1 pF instead of 1.2 pF before `fast` falls. `fast` then fell at 2.18 to 2.48 us over 30 samples at each crossing (`bias_startup`, commit b0b15a0).
+
+### Restart after the last release at ss, wcs and 70 C
+- Seen: in the whole run of commit b0b15a0, row `settle_ends` gave 2.55 us at slow with the detector pairs skewed up, against 2.5 us. The timer restarted at 1.42 us, 0.4 us after the ramp had ended.
+- Cause: after the last reset released, `integ` fell 14 mV below `sense` and crept to the restart threshold. The integrator's gain of 50 referred to `integ` both XMZ's channel charge on `sense` and the drift of its load while the bias core still settled. A half-size dummy on `sense` alone cured the skewed case but restarted other samples late, up to 2.53 us at ss_bcs_hot.
+- Fix: XCF from 10 to 25 fF, a gain of 20, with the dummy on `sense`. `settle_ends` is 2.31 us at slow, and `fast` falls at 2.18 to 2.45 us over 30 samples at each crossing (Crossings and corners). Without the dummy, 25 fF gave 2.52 us at ss_bcs_hot, and a dummy on `integ` as well gave 2.53 us there.
 
 ### Brown-out at slow_cold does not re-arm
 - Seen: a dip to 0.3 V for 2 us leaves `settle` low at slow_cold. The other three crossings re-arm, and `settle` falls again about 1.0 us after the dip.
