@@ -97,7 +97,8 @@ XMNB qbias qbias vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u 
 * clears the offset. XMI2 is 1.05 times XMI1 on an equal load and drains at a higher Vds, so rising
 * goes high once integ has fallen 10 to 18 mV, a rise of about 1 mV on vdd since the last restart.
 * The ratio is kept low because the bias core still settles after the ramp, and a load drift of
-* about 2% on XMI1 reads as a rise.
+* about 2% on XMI1 reads as a rise. XMZ's charge on sense is uncancelled, since a dummy there
+* left the plain operating point without a solution.
 * XMI1 runs in weak inversion, so sense sits near 0.25 V, where XMZ still closes on a 0.7 V supply.
 XCS vdd sense cap_cmim w=18u l=18u   $ 0.5 pF, small against the 4 uA of XMI1 on a fast ramp
 XCF integ sense cap_cmim w=4u l=4u   $ 25 fF
@@ -108,9 +109,6 @@ XMLC1 integ vss load1 vdd sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.6
 * restarted the timer late.
 XMZ integ zero sense vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMZE integ early sense vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ held below the trip
-* XMZ's channel charge on sense is integrated onto XCF and crept integ down to the restart
-* threshold after the last release, which restarted the timer 0.4 us late at ss, wcs and 70 C.
-XMZD sense nzero sense vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ half-size dummy
 XMI2 rising integ vss vss sg13_lv_nmos w=8.4u l=2u ng=1 ad=2.86p as=2.86p pd=18.48u ps=18.48u   $ small gate, so a reset error shows within 0.2 us
 XML2 load2 pcore vdd vdd sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ 4 uA
 XMLC2 rising vss load2 vdd sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
@@ -147,7 +145,7 @@ XMNI3 boost delay2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4
 XMPI3 boost delay2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * SEQUENCE DELAYS
-* settle falls 0.31 to 0.51 us after boost and fast 0.24 to 0.39 us after settle. Each delay is a
+* settle falls 0.31 to 0.51 us after boost and fast 0.21 to 0.35 us after settle. Each delay is a
 * weak pull-up charging a MOS capacitor, read by three inverters. Both are shortest where the RC
 * timer is longest, which keeps the whole sequence inside 1.5 us of the end of a 1 us ramp.
 XMND1 boostd boost vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -161,7 +159,7 @@ XMNE3 settle sd2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.6
 XMPE3 settle sd2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMND2 settled settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPD2 settled settle vdd vdd sg13_lv_pmos w=0.3u l=6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ weak, sets the delay
-XMCD2 vss settled vss vss sg13_lv_nmos w=10u l=10u ng=2 ad=1.7p as=3.4p pd=12.68u ps=24.36u   $ about 1 pF of gate, a 0.3 us hold at typ so that sum is final before tia_aux's gate opens
+XMCD2 vss settled vss vss sg13_lv_nmos w=9u l=10u ng=2 ad=1.53p as=3.06p pd=11.68u ps=22.36u   $ about 0.9 pF of gate, a hold of 0.21 to 0.35 us so that sum is final before tia_aux's gate opens
 XMNF1 fd1 settled vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPF1 fd1 settled vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMNF2 fd2 fd1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
