@@ -190,8 +190,8 @@ Figures come from the whole ``signoff run signoff/tia.toml`` of 24 December 2026
    * - F3
      - A restarted timer could miss 2 us or re-raise ``settle`` in operation.
      - high
-     - ``settle`` is latched low once it falls and re-armed only by the supply detector falling below its trip. The rise detector's cascodes take ``vss``, and its integrator has a gain of 20 with a dummy on ``sense``, so neither ``vbpc`` nor the settling bias core restarts the timer after the ramp.
-     - ``bias_startup`` and ``bias_ramp`` at the four crossings (``benches/design.toml``, netlist of commit f439195): ``fast`` falls at 2.18 to 2.45 us over 30 samples on the 1 us ramp, so the 2.5 us target is met, and 1.20 to 1.44 us and 1.15 to 1.32 us after the end of 10 us and 100 us ramps. A 20 mV step 50 us after start-up leaves ``settle`` low. A dip to 0.3 V re-arms it at three crossings and not at slow_cold, which stays open (Design failures, section Brown-out at slow_cold does not re-arm).
+     - ``settle`` is latched low once it falls and re-armed only by the supply detector falling below its trip. The rise detector's cascodes take ``vss`` and its integrator has a gain of 20, so neither ``vbpc`` nor the settling bias core restarts the timer after the ramp.
+     - ``bias_startup`` and ``bias_ramp`` at the four crossings (``benches/design.toml``, netlist of commit f1c0a72): ``fast`` falls at 2.16 to 2.47 us over 30 samples on the 1 us ramp, so the 2.5 us target is met, and 1.25 to 1.38 us and 1.08 to 1.34 us after the end of 10 us and 100 us ramps. A 20 mV step 50 us after start-up leaves ``settle`` low. A dip to 0.3 V re-arms it at three crossings and not at slow_cold, which stays open (Design failures, section Brown-out at slow_cold does not re-arm).
    * - F4
      - The servo's mode change was not bumpless.
      - medium

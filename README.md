@@ -15,7 +15,7 @@ The main path is a shunt-feedback TIA whose output `outn` falls with the pulse. 
  bias_cgm: vbp vbpc vbn boost settle fast, to every block
 ```
 
-gm_aux departs from the plan in its ref half. A quarter-size copy of the in half sits on `ref`, and a small regulator holds its drains at the level of `ref` by setting the gate `gr` of its PMOS. `gr` is also the DC level of the in half's PMOS gate, through a 2.2 MOhm feed that filters it, so the ref half sets the in half's bias and never reaches `sum`. dc_replica is a diode-connected copy of tia_main at one fifth, and tia_main has a PMOS cascode only, with 1.5 pF on its output. Each AC-coupled PMOS gate of tia_main and tia_aux is precharged from a local bias diode, a scaled copy of its PMOS fed from `vbn`, which is also the far end of its feed, and tia_main's diode sets dc_replica's PMOS as well. bias_cgm starts its sequence at the supply detector's trip and restarts its timer while the supply still rises. gm_aux's boost ends on `boost`, the gates of tia_main and gm_aux and the servo's filters are released when `settle` falls, and the servo's fast mode ends and tia_aux's gate opens when `fast` falls about 0.35 us later. Once `settle` falls it stays low until the supply falls back below the detector's trip.
+gm_aux departs from the plan in its ref half. A quarter-size copy of the in half sits on `ref`, and a small regulator holds its drains at the level of `ref` by setting the gate `gr` of its PMOS. `gr` is also the DC level of the in half's PMOS gate, through a 2.2 MOhm feed that filters it, so the ref half sets the in half's bias and never reaches `sum`. dc_replica is a diode-connected copy of tia_main at one fifth, and tia_main has a PMOS cascode only, with 1.5 pF on its output. Each AC-coupled PMOS gate of tia_main and tia_aux is precharged from a local bias diode, a scaled copy of its PMOS fed from `vbn`, which is also the far end of its feed, and tia_main's diode sets dc_replica's PMOS as well. bias_cgm starts its sequence at the supply detector's trip and restarts its timer while the supply still rises. gm_aux's boost ends on `boost`, the gates of tia_main and gm_aux and the servo's filters are released when `settle` falls, and the servo's fast mode ends and tia_aux's gate opens when `fast` falls 0.21 to 0.35 us later. Once `settle` falls it stays low until the supply falls back below the detector's trip.
 
 ## Results
 

@@ -13,19 +13,19 @@ Runs of 24 December 2026 with `benches/design.toml`, where every block is a sche
 
 ## Blocks
 
-bias_cgm, `bias_startup` and `bias_ramp`, on the netlist of commit f439195. Its rise detector's cascodes take `vss`, its feedback capacitor is 25 fF with a half-size dummy on `sense`, and the hold before `fast` falls is 1 pF. Times are from the start of the ramp, and each spread is over 30 mismatch samples:
+bias_cgm, `bias_startup` and `bias_ramp`, on the netlist of commit f1c0a72. Its rise detector's cascodes take `vss` and its feedback capacitor is 25 fF, and the hold before `fast` falls is 0.9 pF. Times are from the start of the ramp, and each spread is over 30 mismatch samples:
 
 | Figure | slow_cold | fast_hot_low | ss_bcs_hot | ff_wcs_cold |
 |---|---|---|---|---|
-| boost falls, 1 us ramp (us) | 1.627 | 1.550 | 1.551 | 1.676 |
-| settle falls, 1 us ramp (us, 1.0 to 2.5) | 2.018 | 2.015 | 2.063 | 1.982 |
-| settle falls over the samples (us) | 1.972 to 2.045 | 1.981 to 2.073 | 1.934 to 2.057 | 1.937 to 2.014 |
-| fast falls, 1 us ramp (us, at most 2.5) | 2.320 | 2.371 | 2.456 | 2.217 |
-| fast falls over the samples (us) | 2.265 to 2.348 | 2.333 to 2.426 | 2.318 to 2.454 | 2.176 to 2.249 |
+| boost falls, 1 us ramp (us) | 1.627 | 1.551 | 1.416 | 1.677 |
+| settle falls, 1 us ramp (us, 1.0 to 2.5) | 2.019 | 2.015 | 1.929 | 1.983 |
+| settle falls over the samples (us) | 1.984 to 2.045 | 1.976 to 2.083 | 1.923 to 2.111 | 1.949 to 2.017 |
+| fast falls, 1 us ramp (us, at most 2.5) | 2.290 | 2.336 | 2.283 | 2.195 |
+| fast falls over the samples (us) | 2.257 to 2.323 | 2.295 to 2.395 | 2.284 to 2.474 | 2.158 to 2.231 |
 | supply at the trip (V) | 0.750 | 0.590 | 0.826 | 0.543 |
-| bias lines within 2% (us after the ramp) | 0.67 | 0.59 | 0.59 | 0.73 |
-| boost, settle, fast after a 10 us ramp ends (us) | 0.66, 1.05, 1.35 | 0.62, 1.08, 1.44 | 0.41, 0.92, 1.31 | 0.66, 0.96, 1.20 |
-| boost, settle, fast after a 100 us ramp ends (us) | 0.46, 0.85, 1.15 | 0.49, 0.96, 1.32 | 0.40, 0.92, 1.31 | 0.67, 0.98, 1.22 |
+| bias lines within 2% (us after the ramp) | 0.67 | 0.60 | 0.46 | 0.73 |
+| boost, settle, fast after a 10 us ramp ends (us) | 0.62, 1.02, 1.29 | 0.59, 1.05, 1.37 | 0.52, 1.03, 1.38 | 0.73, 1.04, 1.25 |
+| boost, settle, fast after a 100 us ramp ends (us) | 0.42, 0.81, 1.08 | 0.56, 1.02, 1.34 | 0.36, 0.88, 1.23 | 0.59, 0.90, 1.11 |
 | settle after a 20 mV step at 50 us | low | low | low | low |
 | settle after a dip to 0.3 V | stays low | re-armed | re-armed | re-armed |
 | settle falls after the dip ends (us) | none | 1.04 | 1.02 | 1.00 |

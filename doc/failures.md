@@ -184,8 +184,9 @@ Each entry is a failure that a simulation showed while the first cut was built, 
 
 ### Restart after the last release at ss, wcs and 70 C
 - Seen: in the whole run of commit b0b15a0, row `settle_ends` gave 2.55 us at slow with the detector pairs skewed up, against 2.5 us. The timer restarted at 1.42 us, 0.4 us after the ramp had ended.
-- Cause: after the last reset released, `integ` fell 14 mV below `sense` and crept to the restart threshold. The integrator's gain of 50 referred to `integ` both XMZ's channel charge on `sense` and the drift of its load while the bias core still settled. A half-size dummy on `sense` alone cured the skewed case but restarted other samples late, up to 2.53 us at ss_bcs_hot.
-- Fix: XCF from 10 to 25 fF, a gain of 20, with the dummy on `sense`. `settle_ends` is 2.31 us at slow, and `fast` falls at 2.18 to 2.45 us over 30 samples at each crossing (Crossings and corners). Without the dummy, 25 fF gave 2.52 us at ss_bcs_hot, and a dummy on `integ` as well gave 2.53 us there.
+- Cause: after the last reset released, `integ` fell 14 mV below `sense` and crept to the restart threshold. The integrator's gain of 50 referred to `integ` both XMZ's channel charge on `sense` and the drift of its load while the bias core still settled.
+- Tried: a half-size dummy on `sense` cured the skewed case but restarted other samples late, up to 2.53 us at ss_bcs_hot, and with 25 fF of feedback it left the plain operating point without a solution at typ and fast. A dummy on `integ` as well gave 2.53 us at ss_bcs_hot.
+- Fix: XCF from 10 to 25 fF, a gain of 20, with no dummy, and a hold of 0.9 pF instead of 1 pF before `fast` falls. `settle_ends` is 2.16 us at slow on the schematic, and `fast` falls at 2.16 to 2.47 us over 30 samples at each crossing (Crossings and corners).
 
 ### Brown-out at slow_cold does not re-arm
 - Seen: a dip to 0.3 V for 2 us leaves `settle` low at slow_cold. The other three crossings re-arm, and `settle` falls again about 1.0 us after the dip.
