@@ -151,12 +151,12 @@ Figures come from the whole ``signoff run signoff/tia.toml`` of 24 December 2026
      - Slow nodes were released away from their final values, 1 to 58 mV.
      - high
      - Local bias diodes on ``vbn`` for the gates of tia_main and tia_aux, each the precharge source and the far end of its feed. Gates and servo filters released when ``settle`` falls, through switches with half-size dummies. Feeds of 0.26 to 0.44 MOhm with more coupling for about the same R C^2.
-     - Rows ``startup`` 1.31, 38.9 and 1.24 us and ``startup_skew`` 1.31, 39.0 and 1.24 us at typ, slow and fast. Met at typ and fast, open at slow after three attempts (Design failures, section Start-up, release at final values, with the bound). The testbench prints every slow node's error beside its share.
+     - Rows ``startup`` 1.24, 30.8 and 1.09 us and ``startup_skew`` 1.73, 31.1 and 1.09 us at typ, slow and fast (whole run of commit f1c0a72). Met at typ and fast, open at slow after three attempts (Design failures, section Start-up, release at final values, with the bound). The testbench prints every slow node's error beside its share.
    * - E2
      - A slower supply ramp left the channel dead for hundreds of us.
      - high
      - A rise detector restarts the settle timer while the supply still rises, and the timeout is gone.
-     - Own rows ``startup_ramp100`` 1.15, 1.40 and 0.99 us, met, and ``startup_ramp10`` 1.26 and 1.15 us at typ and fast, open at slow (5 us or more) by the same gate lag as ``startup``.
+     - Own rows ``startup_ramp100`` 1.21, 1.19 and 0.91 us, met, and ``startup_ramp10`` 1.25 and 1.08 us at typ and fast, open at slow (5 us or more), in the whole run of commit f1c0a72, by the same gate lag as ``startup``.
    * - E3
      - Supply ripple reaches ``outp - outn`` amplified.
      - high
@@ -186,7 +186,7 @@ Figures come from the whole ``signoff run signoff/tia.toml`` of 24 December 2026
      - ``gpi`` had no precharge node that met the rule.
      - high
      - gm_aux's boost ends on ``boost``, 0.4 to 0.5 us before ``settle`` falls, and ``gpi`` is released with the other gates, fed from ``gr``.
-     - ``gpi`` error 0.1 us after release and at 3 us in attempt 3: -0.58 and -0.57 mV at typ, -2.9 and -2.8 mV at slow, -0.23 and -0.22 mV at fast.
+     - ``gpi`` error 0.1 us after release and at 3 us in the whole run of commit f1c0a72: -0.54 and -0.52 mV at typ, -2.47 and -2.43 mV at slow, -0.32 and -0.30 mV at fast.
    * - F3
      - A restarted timer could miss 2 us or re-raise ``settle`` in operation.
      - high
@@ -196,7 +196,7 @@ Figures come from the whole ``signoff run signoff/tia.toml`` of 24 December 2026
      - The servo's mode change was not bumpless.
      - medium
      - The fast pair has its own composite mirror and is cut from ``vint`` when ``fast`` falls, with its tail never switched, so the integrator mirror keeps its current.
-     - ``vint`` 0.1 us after ``fast`` falls in attempt 3: -0.56 mV at typ, -8.0 mV at slow (acquisition not finished after the gates' release steps), 0.32 mV at fast. ``pm_servo_fast`` 94.3, 109.8 and 67.6 deg.
+     - ``vint`` 0.1 us after ``fast`` falls in the whole run of commit f1c0a72: -1.65 mV at typ, -10.6 mV at slow (acquisition not finished after the gates' release steps), 0.13 mV at fast. ``pm_servo_fast`` 94.4, 109.8 and 67.7 deg.
    * - F5
      - Separate bias diodes would break ``ref`` tracking ``in``.
      - high
