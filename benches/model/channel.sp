@@ -19,14 +19,20 @@ cloadn outn 0 1p
 optran 1 1 0 2n 10u 1u
 op
 let op_supply_ma = -1e3*i(vdd)
-echo "op_supply_ma = $&op_supply_ma"
+set op_supply_ma = "$&op_supply_ma"
 reset
 optran 1 1 0 2n 10u 1u
 noise v(outp,outn) idet dec 20 1k 1g
 let noise_diff_v = onoise_total
-echo "noise_diff_v = $&noise_diff_v"
+set noise_diff_v = "$&noise_diff_v"
 setplot previous
 let diff2 = onoise_spectrum*onoise_spectrum
 wrdata diff2.txt diff2
+
+* FIGURES
+* Printed after the last analysis, as in the servo's model testbench, since a warning on
+* stderr can land inside a figure that stdout still buffers.
+echo "op_supply_ma = $op_supply_ma"
+echo "noise_diff_v = $noise_diff_v"
 .endc
 .end

@@ -35,9 +35,9 @@ op
 let op_sum_v = v(sum)
 let op_in_v = v(in)
 let op_idc_ua = 1e6*i(vsum)
-echo "op_sum_v = $&op_sum_v"
-echo "op_in_v = $&op_in_v"
-echo "op_idc_ua = $&op_idc_ua"
+set op_sum_v = "$&op_sum_v"
+set op_in_v = "$&op_in_v"
+set op_idc_ua = "$&op_idc_ua"
 let op_ref_v = v(ref)
 
 * REPLICA LEVEL SENSITIVITY
@@ -45,24 +45,24 @@ let op_ref_v = v(ref)
 alter @n.xreplica.xmn.nsg13_lv_nmos[delvto] = 1m
 op
 let shift = (v(ref) - op1.op_ref_v)/1m
-echo "level_per_vt_xmn = $&shift"
+set level_per_vt_xmn = "$&shift"
 alter @n.xreplica.xmn.nsg13_lv_nmos[delvto] = 0
 alter @n.xreplica.xmp.nsg13_lv_pmos[delvto] = 1m
 op
 let shift = (v(ref) - op1.op_ref_v)/1m
-echo "level_per_vt_xmp = $&shift"
+set level_per_vt_xmp = "$&shift"
 alter @n.xreplica.xmp.nsg13_lv_pmos[delvto] = 0
 alter @n.xreplica.xmpc.nsg13_lv_pmos[delvto] = 1m
 op
 let shift = (v(ref) - op1.op_ref_v)/1m
-echo "level_per_vt_xmpc = $&shift"
+set level_per_vt_xmpc = "$&shift"
 alter @n.xreplica.xmpc.nsg13_lv_pmos[delvto] = 0
 
 * OUTPUT CAPACITANCE
 alter vsum acmag = 1
 ac lin 1 1meg 1meg
 let cout_f = abs(imag(i(vsum)))/(2*pi*1e6)
-echo "cout_f = $&cout_f"
+set cout_f = "$&cout_f"
 alter vsum acmag = 0
 
 * TRANSCONDUCTANCE AND INPUT CAPACITANCE
@@ -70,8 +70,8 @@ alter vin acmag = 1
 ac lin 1 1meg 1meg
 let gm_s = abs(i(vsum)/v(in))
 let cin_f = abs(imag(i(vin)/v(in)))/(2*pi*1e6)
-echo "gm_s = $&gm_s"
-echo "cin_f = $&cin_f"
+set gm_s = "$&gm_s"
+set cin_f = "$&cin_f"
 
 * OUTPUT NOISE
 * density of the current into sum, A^2/Hz, for the model's fit of its white and flicker parts
@@ -79,5 +79,18 @@ noise v(sense) vin dec 10 1k 100meg
 setplot previous
 let in2 = onoise_spectrum*onoise_spectrum
 wrdata in2.txt in2
+
+* FIGURES
+* Printed after the last analysis, as in the servo's model testbench, since a warning on
+* stderr can land inside a figure that stdout still buffers.
+echo "op_sum_v = $op_sum_v"
+echo "op_in_v = $op_in_v"
+echo "op_idc_ua = $op_idc_ua"
+echo "level_per_vt_xmn = $level_per_vt_xmn"
+echo "level_per_vt_xmp = $level_per_vt_xmp"
+echo "level_per_vt_xmpc = $level_per_vt_xmpc"
+echo "cout_f = $cout_f"
+echo "gm_s = $gm_s"
+echo "cin_f = $cin_f"
 .endc
 .end

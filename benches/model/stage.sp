@@ -34,25 +34,25 @@ cload2 rlg 0 1
 op
 let op_in_v = v(in)
 let op_out_v = v(out)
-echo "op_in_v = $&op_in_v"
-echo "op_out_v = $&op_out_v"
+set op_in_v = "$&op_in_v"
+set op_out_v = "$&op_out_v"
 
 * LEVEL SENSITIVITY
 * shift of the input level for 1 mV on the threshold of each device that sets it
 alter @n.xdut.xmn1.nsg13_lv_nmos[delvto] = 1m
 op
 let shift = (v(in) - op1.op_in_v)/1m
-echo "level_per_vt_xmn1 = $&shift"
+set level_per_vt_xmn1 = "$&shift"
 alter @n.xdut.xmn1.nsg13_lv_nmos[delvto] = 0
 alter @n.xdut.xmp1.nsg13_lv_pmos[delvto] = 1m
 op
 let shift = (v(in) - op1.op_in_v)/1m
-echo "level_per_vt_xmp1 = $&shift"
+set level_per_vt_xmp1 = "$&shift"
 alter @n.xdut.xmp1.nsg13_lv_pmos[delvto] = 0
 alter @n.xdut.xmp2.nsg13_lv_pmos[delvto] = 1m
 op
 let shift = (v(in) - op1.op_in_v)/1m
-echo "level_per_vt_xmp2 = $&shift"
+set level_per_vt_xmp2 = "$&shift"
 alter @n.xdut.xmp2.nsg13_lv_pmos[delvto] = 0
 
 * FEEDBACK ADMITTANCE
@@ -62,8 +62,8 @@ ac lin 1 1meg 1meg
 let yf = i(vin)
 let rf_ohm = 1/real(yf)
 let cf_f = imag(yf)/(2*pi*1e6)
-echo "rf_ohm = $&rf_ohm"
-echo "cf_f = $&cf_f"
+set rf_ohm = "$&rf_ohm"
+set cf_f = "$&cf_f"
 alter vfb acmag = 0
 alter rload = $&rf_ohm
 
@@ -79,9 +79,9 @@ meas ac fa_hz when amag=a3 fall=1
 let yin = -i(vin)/v(in)
 let cin_all = imag(yin)/(2*pi*frequency)
 meas ac ctot_f find cin_all at=1meg
-echo "a0 = $&a0"
-echo "fa_hz = $&fa_hz"
-echo "ctot_f = $&ctot_f"
+set a0 = "$&a0"
+set fa_hz = "$&fa_hz"
+set ctot_f = "$&ctot_f"
 
 * INPUT NOISE
 * input-referred density, V^2/Hz, for the model's fit of its white and flicker parts
@@ -89,5 +89,19 @@ noise v(out) vin dec 10 1k 100meg
 setplot previous
 let en2 = inoise_spectrum*inoise_spectrum
 wrdata en2.txt en2
+
+* FIGURES
+* Printed after the last analysis, as in the servo's model testbench, since a warning on
+* stderr can land inside a figure that stdout still buffers.
+echo "op_in_v = $op_in_v"
+echo "op_out_v = $op_out_v"
+echo "level_per_vt_xmn1 = $level_per_vt_xmn1"
+echo "level_per_vt_xmp1 = $level_per_vt_xmp1"
+echo "level_per_vt_xmp2 = $level_per_vt_xmp2"
+echo "rf_ohm = $rf_ohm"
+echo "cf_f = $cf_f"
+echo "a0 = $a0"
+echo "fa_hz = $fa_hz"
+echo "ctot_f = $ctot_f"
 .endc
 .end
