@@ -277,6 +277,11 @@ The sequence of the section Start-up sequence of the architecture: local bias di
 - Seen: `meas ... when diff=peak` failed on the sampled maximum.
 - Fix: the peaking time is the mean time of the samples equal to the maximum.
 
+### Figure garbled by a warning on stderr
+- Seen: in the whole run of commit b0b15a0, row `model_noise` failed at typ, since the servo's model testbench printed `offset_per_vt_xm2a` split by ngspice's gmin-stepping warnings.
+- Cause: ngspice buffers stdout and not stderr, and both go to the same log, so a warning during an analysis can land inside a figure line still in the buffer.
+- Fix: every model testbench keeps its figures in variables and prints them after its last analysis. The figures of all five were unchanged at the three corners.
+
 ### Vectors lost across plots
 - Seen: `let` vectors of the first `ac` were gone once the second `ac` ran, and the same for `noise` and `op`.
 - Fix: each bench keeps the plot name from `$curplot` and reads vectors as `{$plot}.name`.
