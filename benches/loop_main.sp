@@ -8,18 +8,16 @@ cdet in 0 10p
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-xdut in outp outn vdd 0 fbmain outp sum sum boost boost settle settle fast fast vdd 0 onechannel_core
+xdut in outp outn vdd 0 fbmain outp sum sum boost boost settle settle fast fast vdd 0 onechannel_core supply={vdd}
 * break between the amplifier output and its feedback network
 vinj fbmain outn dc 0 ac 0
 iinj 0 outn dc 0 ac 0
 
 .option method=gear reltol=1e-4 itl1=500
 .control
-* Newton with gmin stepping fails on the whole circuit at some corners, and the default transient
-* fallback of 10 us with 100 ns steps has left the bias core off. The fallback here is 10 us with 2 ns
-* steps from a 1 us ramp, as the chip starts. Its gate networks then hold a few mV of the drift that
-* the startup bench reports, which moves no small-signal figure.
-optran 1 1 0 2n 10u 1u
+* A step of 0 turns off ngspice's transient fallback, so the operating point is a plain one from the
+* IP's nodesets, and a failed op aborts the run and prints no figure.
+optran 1 1 1 0 10u 0
 op
 let idle_supply = -i(vdd)
 echo "operating point supply $&idle_supply A"
@@ -27,19 +25,13 @@ set opok = 0
 if idle_supply gt 1e-3
   set opok = 1
 end
-* Each analysis after the first starts from a reset, because an op that follows a transient operating point
-* otherwise returns every node at zero. A reset also drops the optran setting.
 
 * NORMAL MODE
-reset
-optran 1 1 0 2n 10u 1u
 alter iinj acmag=0
 alter vinj acmag=1
 ac dec 20 10 10g
 let tv = -v(outn)/v(fbmain)
 set vplot = $curplot
-reset
-optran 1 1 0 2n 10u 1u
 alter vinj acmag=0
 alter iinj acmag=1
 ac dec 20 10 10g

@@ -1,7 +1,10 @@
 .subckt onechannel_tia in outp outn vdd vss supply=0
 * each loop closes here, so a stability testbench can break it at the core's ports
 * gm_aux has its own supply ports, so the start-up testbench can measure its current
-xcore in outp outn vdd vss outn outp sum sum boost boost settle settle fast fast vdd vss onechannel_core
+xcore in outp outn vdd vss outn outp sum sum boost boost settle settle fast fast vdd vss onechannel_core supply={supply}
+.ends onechannel_tia
+
+.subckt onechannel_core in outp outn vdd vss fbmain fbaux sum corr boostout boost settleout settle fastout fast vddgm vssgm supply=0
 
 * NODESETS
 * Newton from zero diverges on this circuit at some corners, so a plain op at a steady supply needs them.
@@ -9,9 +12,6 @@ xcore in outp outn vdd vss outn outp sum sum boost boost settle settle fast fast
 .if (supply > 0)
 .include onechannel_tia.nodeset
 .endif
-.ends onechannel_tia
-
-.subckt onechannel_core in outp outn vdd vss fbmain fbaux sum corr boostout boost settleout settle fastout fast vddgm vssgm
 
 * BIAS
 xbias vdd vss vbp vbpc vbn boostout settleout fastout bias_cgm
