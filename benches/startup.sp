@@ -160,14 +160,15 @@ end
 
 * RELEASE BUDGET
 * Each slow node 0.1 us after its release, once the switches have opened, and 2 us after the ramp,
-* against its value at 5 ms. Gates and filters are released when settle falls, vint when fast falls.
+* against its value at 5 ms. Gates and filters are released when settle falls, tia_aux's gate pg and
+* vint when fast falls.
 * A node's part of the band is its sensitivity times its error; the parts add.
 let spent_release = 0
 let spent_end = 0
 let j = 0
 foreach n $slownodes
   if j lt $budgetnodes
-    if j eq 4
+    if j ge 3
       let treleased = tfast + 0.1u
     else
       let treleased = tfall + 0.1u
