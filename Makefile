@@ -7,7 +7,7 @@ BRANCHES := full main aux
 DESIGN := benches/design.toml
 SIM = build/signoff/design.sim
 
-.PHONY: pulse noise plots budget release datasheet test check-corner check-branch unit signoff lock
+.PHONY: pulse noise psr plots budget release datasheet test check-corner check-branch unit signoff lock
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER=$(CORNER) is not a corner; use one of: $(CORNERS)" >&2; exit 2;; esac
@@ -26,6 +26,13 @@ pulse: check-corner
 noise: check-corner check-branch
 	signoff sim $(DESIGN) noise --corner $(CORNER) > /dev/null
 	$(PYTHON) tools/noise_report.py $(SIM).noise/spec/noise/$(CORNER)/run.log --branch $(BRANCH) --netlist cells/onechannel_tia.spice
+
+# supply ripple at outp - outn and at each output, on the extracted gm_aux at the three corners
+psr: layout
+	@mkdir -p build
+	signoff sim signoff/tia.toml psr --corner typ,slow,fast -j 3 > build/psr.log 2>&1 || { cat build/psr.log; exit 1; }
+	@grep -E '^psr (typ|slow|fast):' build/psr.log
+	@test "$$(grep -cE '^psr (typ|slow|fast):.*psr_outn_1meg_db' build/psr.log)" -eq 3 || { echo "psr: a corner gave no figures, see build/psr.log" >&2; exit 1; }
 
 plots:
 	signoff sim $(DESIGN) plot_pulse --corner typ,slow,fast
@@ -83,4 +90,4 @@ signoff: layout
 	signoff run signoff/gm_aux.toml
 	signoff run signoff/tia.toml
 
-test: unit rules signoff
+test: unit rules signoff psr
