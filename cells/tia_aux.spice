@@ -32,19 +32,36 @@ XRB2 xrb1 pg vss rhigh w=0.5u l=47u b=0
 
 * LOCAL BIAS DIODE
 * Two fingers of XMP1 and of XMP2, so XMP1 copies the diode at 16 to 1 with equal drain voltages.
+* Its 1/gm of 3.6 kOhm is the regulator's resistive load, as in tia_main.
 XMPD xd vbpm vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2 as=2.9p ad=2.5p ps=17.5u pd=15.5u
 XMPDC vbpm vbpc xd vdd sg13_lv_pmos w=14.5u l=0.3u ng=2 as=2.9p ad=2.5p ps=17.5u pd=15.5u
+
+* REGULATED DIODE
+* As in tia_main, vbpm is the Vsg of the sense copy at its sink current, under 150 ohm at 2 MHz.
+* gate stopper of the sense copy, where the block testbench breaks the loop
+XRS vbpm sg vss rppd w=1u l=2u b=0
+XMPS xs sg vdd vdd sg13_lv_pmos w=14.5u l=0.5u ng=2 as=2.9p ad=2.5p ps=17.5u pd=15.5u
+XMPSC sn vbpc xs vdd sg13_lv_pmos w=14.5u l=0.3u ng=2 as=2.9p ad=2.5p ps=17.5u pd=15.5u
 * sink on vbn, 2.1 times the bias core's reference diode, for 370 uA in XMP1 at typ
-XMNB vbpm vbn vss vss sg13_lv_nmos w=4.2u l=1u ng=2 as=1.07p ad=0.71p ps=6.9u pd=4.88u
+XMNS sn vbn vss vss sg13_lv_nmos w=4.2u l=1u ng=2 as=1.07p ad=0.71p ps=6.9u pd=4.88u
+* dominant pole, 0.53 pF for 55 to 60 MHz of crossover with the switch open
+XCC sn vss cap_cmim w=19u l=19u
+* common source at the density of the sense copy, so sn and the sink's drain sit near vbpm
+XMPA mg sn vdd vdd sg13_lv_pmos w=7u l=0.5u ng=2 as=2.38p ad=1.19p ps=15.36u pd=7.68u
+* mirror of 2
+XMNA mg mg vss vss sg13_lv_nmos w=2u l=0.5u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
+XMNH vbpm mg vss vss sg13_lv_nmos w=4u l=0.5u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u
 
 * SETTLE SWITCH
 * Transmission gate with half-size dummies on pg, which take back the channel charge of each half.
-* Sized as tia_main's for half its coupling capacitance.
 * The PMOS well sits at vbpm, as with the well at vdd the PMOS is near threshold at slow.
-XMS pg settle vbpm vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u
-XMS2 pg settleb vbpm vbpm sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.4u pd=12.7u
-XMSD1 pg settleb pg vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMSD2 pg settle pg vbpm sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.02p ps=13.4u pd=6.68u
+* 24 and 48 um, 0.66 kOhm at slow and 50 ohm at fast. The 0.5 kOhm in series holds the zero of the
+* loaded regulator below its crossover at typ and fast, where 12 and 24 um alone left 49 degrees at fast.
+XRSW vbpm ps vss rppd w=1u l=1.6u b=0
+XMS pg settle ps vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.1p ad=4.08p ps=33.4u pd=26.72u
+XMS2 pg settleb ps vbpm sg13_lv_pmos w=48u l=0.13u ng=8 as=10.2p ad=8.16p ps=63.4u pd=50.72u
+XMSD1 pg settleb pg vss sg13_lv_nmos w=12u l=0.13u ng=4 as=3.06p ad=2.04p ps=20.04u pd=13.36u
+XMSD2 pg settle pg vbpm sg13_lv_pmos w=24u l=0.13u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
 * local settle inverter
 XMIN settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIP settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -69,5 +86,15 @@ CW_pg pg vss 3f
 CW_pc pc vss 3f
 * estimated wire load
 CW_vbpm vbpm vss 3f
+* estimated wire load
+CW_sg sg vss 2f
+* estimated wire load
+CW_xs xs vss 2f
+* estimated wire load
+CW_sn sn vss 3f
+* estimated wire load
+CW_mg mg vss 2f
+* estimated wire load
+CW_ps ps vss 3f
 
 .ends tia_aux

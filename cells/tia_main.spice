@@ -53,19 +53,39 @@ XRB2 xrb1 gp vss rhigh w=0.5u l=80u b=0
 * LOCAL BIAS DIODE
 * Two fingers of XMP1 and four of XMP2, so XMP1 copies the diode at 8 to 1 with equal drain voltages.
 * It precharges gp while settle is high and feeds it afterwards, and sets the PMOS gate of dc_replica.
+* Its 1/gm of 1.9 kOhm is the regulator's resistive load, which keeps the output pole above 100 MHz once the switch opens.
 XMPD xd vbpm vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2 as=4.2p ad=3.8p ps=23.6u pd=20.8u
 XMPDC vbpm vbpc xd vdd sg13_lv_pmos w=40u l=0.3u ng=4 as=8.0p ad=7.6p ps=44.1u pd=41.5u
+
+* REGULATED DIODE
+* A sense copy of the diode drains into a sink from vbn, and the loop returns its error as the diode's current.
+* vbpm is then the Vsg of the sense copy at its sink current, whatever the offset of the gain stage, while
+* its output impedance falls from the diode's 1.9 kOhm to under 80 ohm at 2 MHz, so gp follows in within 0.1 us.
+* The diode's own sink is gone, as the mirror carries its whole current and needs no standing sink.
+* gate stopper of the sense copy, where the block testbench breaks the loop
+XRS vbpm sg vss rppd w=1u l=2u b=0
+XMPS xs sg vdd vdd sg13_lv_pmos w=20u l=0.3u ng=2 as=4.2p ad=3.8p ps=23.6u pd=20.8u
+XMPSC sn vbpc xs vdd sg13_lv_pmos w=40u l=0.3u ng=4 as=8.0p ad=7.6p ps=44.1u pd=41.5u
 * sink on vbn, 3.85 times the bias core's reference diode, for 340 uA in XMP1 at typ
-XMNB vbpm vbn vss vss sg13_lv_nmos w=7.7u l=1u ng=4 as=1.64p ad=1.31p ps=10.4u pd=8.4u
+XMNS sn vbn vss vss sg13_lv_nmos w=7.7u l=1u ng=4 as=1.64p ad=1.31p ps=10.4u pd=8.4u
+* dominant pole, 1 pF for 65 to 70 MHz of crossover with the switch open
+XCC sn vss cap_cmim w=26u l=26u
+* common source at the density of the sense copy, so sn and the sink's drain sit near vbpm
+XMPA mg sn vdd vdd sg13_lv_pmos w=10u l=0.3u ng=2 as=3.4p ad=1.7p ps=21.36u pd=10.68u
+* mirror of 2
+XMNA mg mg vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u
+XMNH vbpm mg vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u
 
 * SETTLE SWITCH
 * Transmission gate with half-size dummies on gp, which take back the channel charge of each half.
-* 8 and 16 um hold gp within 1 mV of vbpm at slow before settle falls, where 2 and 4 um left it 20 mV behind.
 * The PMOS well sits at vbpm, as with the well at vdd the PMOS is near threshold at slow.
-XMS1 gp settle vbpm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
-XMS2 gp settleb vbpm vbpm sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.4u pd=16.7u
-XMSD1 gp settleb gp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSD2 gp settle gp vbpm sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
+* 24 and 48 um, 0.63 kOhm at slow and 50 ohm at fast. The 0.2 kOhm in series holds the zero of the
+* loaded regulator below its crossover at fast, where 16 and 32 um alone left 61 degrees of phase margin.
+XRSW vbpm ps vss rppd w=1u l=0.5u b=0
+XMS1 gp settle ps vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u
+XMS2 gp settleb ps vbpm sg13_lv_pmos w=48u l=0.13u ng=6 as=10.88p ad=8.16p ps=66.72u pd=50.04u
+XMSD1 gp settleb gp vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u
+XMSD2 gp settle gp vbpm sg13_lv_pmos w=24u l=0.13u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
 * Shorts in to out while settle is high. Without it the ramp of vbpm drives about 20 uA into in
 * through the coupling capacitors, the output rails low, and in recovers only through Rf.
 XMS3 in settle out vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -97,4 +117,14 @@ CW_out out vss 10f
 CW_gp gp vss 5f
 * estimated wire load, dc_replica included
 CW_vbpm vbpm vss 10f
+* estimated wire load
+CW_sg sg vss 2f
+* estimated wire load
+CW_xs xs vss 2f
+* estimated wire load
+CW_sn sn vss 3f
+* estimated wire load
+CW_mg mg vss 2f
+* estimated wire load
+CW_ps ps vss 3f
 .ends tia_main
