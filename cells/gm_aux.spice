@@ -60,14 +60,17 @@ XRBI1 gr xrbi1 vss rhigh w=0.5u l=51u b=0
 XRBI2 xrbi1 gpi vss rhigh w=0.5u l=51u b=0
 
 * GATE SWITCH
-* Transmission gate on settle, with half-size dummies on gpi that take back the channel charge of each half.
-* 16 and 32 um for the 60 pF, where 4 and 8 um left gpi 8 mV behind gr at slow.
-* Both devices are near threshold at slow, where gr sits 0.55 V below vdd. The PMOS well sits at gr, as with
-* the well at vdd the switch stayed near threshold at slow.
-XMSI gpi settle gr vss sg13_lv_nmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u
-XMSI2 gpi settleb gr gr sg13_lv_pmos w=32u l=0.13u ng=4 ad=5.44p as=8.16p pd=33.4u ps=50u
-XMSD1 gpi settleb gpi vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.4u
-XMSD2 gpi settle gpi gr sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=5.44p pd=16.7u ps=33.4u
+* Transmission gate on settle, about 0.5 kOhm at every corner, 30 ns with the 60 pF of gpi. The NMOS
+* carries it at slow and the PMOS at fast, where gr sits 0.55 and 0.45 V below vdd. That resistance is also
+* the zero of the regulator's loop while the 60 pF hangs on gr, and a PMOS of 64 um left 40 ohm at fast and
+* a phase margin of 46 deg. The NMOS has l=0.2u, where its threshold at slow is about 0.1 V below that at
+* l=0.13u. The PMOS well sits at gr, as with the well at vdd the switch stayed near threshold at slow.
+* The dummies on gpi take back the channel charge. The NMOS one is a third of the switch, not half, since
+* the stiff gr draws more than half of the charge. Half size stepped gpi by 0.03 to 0.08 mV at release.
+XMSI gpi settle gr vss sg13_lv_nmos w=24u l=0.2u ng=4 ad=4.08p as=6.12p pd=25.36u ps=38.04u
+XMSI2 gpi settleb gr gr sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMSD1 gpi settleb gpi vss sg13_lv_nmos w=8u l=0.2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
+XMSD2 gpi settle gpi gr sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * REF HALF
 * the in half at a quarter, its drains at r, its PMOS gate the DC level of gpi
@@ -76,31 +79,23 @@ XMPR r gr vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10 ad=17p as=18.7p pd=103.4u ps=
 
 * DRAIN REGULATOR
 * Holds r at the level of ref, which is the level of sum to a few mV, so both halves see equal drain voltages.
-* Sensing sum itself latched at start-up, with sum high, r high and XMPI on hard. XMPR mirrors XMPG at 19 to 1,
-* and the pair sets the current of XMPG. gr stays a diode node, which no amplifier output could reach at fast.
+* Sensing sum itself latched at start-up, with sum high, r high and XMPI on hard.
+* gr is the precharge source of gpi, so it must stay stiff with the 60 pF of gpi on it and with under 1 pF
+* once the switch opens. The dominant pole sits at r, and XMPG at about 45 uA keeps gr a low-impedance node:
+* 0.16 to 0.21 kOhm at 2 MHz, a phase margin of 64 deg or more in both states.
+* The tail and the diode run without the former boost, since gr slews with gpi on it through the ramp.
+* The boost port is left open.
 XMA1 ad r at vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=21.36u ps=42.72u   $ wide, so the tail keeps 0.2 V at slow
 XMA2 bd ref at vdd sg13_lv_pmos w=20u l=0.5u ng=2 ad=3.4p as=6.8p pd=21.36u ps=42.72u
-XMAL1 ad ad vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMAL2 gr ad vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMAL3 bd bd vss vss sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ matches the drain of XMA2
-XMPG gr gr vdd vdd sg13_lv_pmos w=5.2u l=0.5u ng=2 ad=0.88p as=0.88p pd=5.88u ps=5.88u   $ a 19th of XMPR, so the pair balances near r = ref
-* 16 uA tail. With 8 uA, gr was still 2 mV from its final value at slow when settle fell, 0.4 us after the boost.
 XMAT at vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=16.68u ps=33.4u
-* 4 pF sets the regulator's dominant pole at gr
-XCGR gr vdd cap_cmim w=52u l=52u
+* mirror at 6 to 1 into gr, l=1u since at l=0.5u the copy moved with gr and r stood 29 mV from sum at fast
+XMAL1 ad ad vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u
+XMAL3 bd bd vss vss sg13_lv_nmos w=2u l=1u ng=2 ad=0.34p as=0.68p pd=2.68u ps=5.36u   $ matches the drain of XMA2
+XMAL2 gr ad vss vss sg13_lv_nmos w=12u l=1u ng=12 ad=2.04p as=2.38p pd=16.08u ps=18.76u
+XMPG gr gr vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3 ad=6.8p as=6.8p pd=41.36u ps=41.36u   $ 3 to 10 of XMPR, so the pair balances near r = ref
+XCR r vss cap_cmim w=72u l=72u   $ 7.7 pF, the dominant pole
 
-* BOOST
-* While boost is high gr also carries the 60 pF of gpi through the supply ramp. Tail and diode grow
-* together by 8, and drains are switched, so the switch resistance does not move the copied currents.
-* gr still moves by 1 to 5 mV when the boost ends, so gpi stays on gr until settle falls 0.5 us later.
-XMAT2 atb vbp vdd vdd sg13_lv_pmos w=112u l=1u ng=14 ad=20.4p as=23.8p pd=124.1u ps=144.6u
-XMATS at boostb atb vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=4.08p pd=17.36u ps=26.04u   $ wide, so the boosted tail keeps its headroom
-XMPG2 grb gr vdd vdd sg13_lv_pmos w=36.4u l=0.5u ng=14 ad=5.72p as=6.63p pd=45.8u ps=52.5u
-XMPGS gr boostb grb vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=2.72p as=4.08p pd=17.36u ps=26.04u
-
-* LOCAL INVERTERS
-XMIN boostb boost vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIP boostb boost vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* LOCAL INVERTER
 XMINS settleb settle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIPS settleb settle vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends gm_aux

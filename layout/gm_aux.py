@@ -66,14 +66,13 @@ plan = [
     dict(kind="n", ring="vss", units=flanked(matched(("XMNI", 4, "top"), ("XMNR", 1, "bottom")))),
     dict(kind="n", ring="vss", band=True,
          units=flanked(matched(("XMAL1", 2, "top"), ("XMAL2", 2, "top"), ("XMAL3", 1, "top")))
-         + flanked(units_of("XMSI") + units_of("XMSD1") + units_of("XMIN") + units_of("XMINS"))),
+         + flanked(units_of("XMSI") + units_of("XMSD1") + units_of("XMINS"))),
     dict(kind="p", ring="vdd", band=True,
          units=flanked(matched(("XMPI", 8, "top"), ("XMPR", 2, "top"), ("XMPG", 1, "top")))),
     dict(kind="p", ring="vdd", band=True,
          units=flanked(matched(("XMA1", 2, "top"), ("XMA2", 2, "top")))
-         + flanked(units_of("XMPG2") + units_of("XMPGS"))
-         + flanked(units_of("XMAT") + units_of("XMAT2") + units_of("XMATS"))
-         + flanked(units_of("XMIP") + units_of("XMIPS"))),
+         + flanked(units_of("XMAT"))
+         + flanked(units_of("XMIPS"))),
     dict(kind="p", ring="gr", band=True, units=flanked(units_of("XMSI2") + units_of("XMSD2"))),
 ]
 
@@ -115,7 +114,10 @@ for row in plan:
         lines[net] = lines.get(net, 0) + 1
 outside = {net for chain in chains for net in (chain[0].nodes[0], chain[-1].nodes[1])}
 outside |= {net for key in groups for net in key[:2]}
-trunk_nets = [net for net in lines if lines[net] > 1 or net in outside or net in ports]
+# A port that no device uses, boost, gets a short labelled trunk of its own, so that the layout keeps
+# every port of the netlist.
+idle = [net for net in ports if net not in lines]
+trunk_nets = [net for net in lines if lines[net] > 1 or net in outside or net in ports] + idle
 trunk_nets.sort(key=lambda net: (net not in ports, net))
 TRUNK, TRUNK_PITCH = 1.0, 2.0
 trunk_x = {net: 2.2 + index * TRUNK_PITCH for index, net in enumerate(trunk_nets)}
@@ -145,7 +147,7 @@ def extent(net):
     return min(box.bottom for box in boxes), max(box.top for box in boxes)
 
 
-reach = {net: extent(net) for net in trunk_nets}
+reach = {net: (2.0, 6.0) if net in idle else extent(net) for net in trunk_nets}
 
 
 def widen(net, low, high):
