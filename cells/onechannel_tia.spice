@@ -26,7 +26,7 @@ xgm in ref sum vddgm vssgm vbp boost settle gm_aux
 xaux sum outp fbaux vdd vss vbn vbpc fast tia_aux
 
 * OFFSET SERVO
-xservo outp outn corr vdd vss vbn settle fast servo
+xservo outp outn corr vdd vss vbn settle fast boost servo
 
 * WIRE LOADS
 * estimated wire load

@@ -1,4 +1,4 @@
-.subckt servo outp outn corr vdd vss vbn settle fast
+.subckt servo outp outn corr vdd vss vbn settle fast boost
 
 * LOCAL DEGENERATED REFERENCE
 * 40 uA in the tail's diode, so that pref settles within the settle interval with 22 pF on it.
@@ -184,6 +184,19 @@ XCI7 vcap vss cap_cmim w=30u l=30u
 XCI8 vdd vcap cap_cmim w=30u l=30u
 XCI9 vdd vcap cap_cmim w=30u l=30u
 
+* INTEGRATOR PRESET
+* While boost is high the divider holds vcap at 0.76 vdd, where it ends at every corner, and the fast mode
+* acquires from there once boost falls. Without it a 10 us ramp left vint railed by the fast pair, which
+* saturates while the supply rises, and 0.11 V short when fast fell at slow. The divider is open at both
+* ends once boost falls, so it draws no current and adds no noise in operation.
+XMPB ptop boostb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.7p ad=1.36p ps=10.7u pd=8.68u
+XRP1 ptop vcap vss rppd w=1u l=22u b=0   $ 0.24 of the divider
+XRP2 vcap pbot vss rppd w=1u l=70u b=0   $ 0.76, 24 kOhm in all, 4.4 kOhm against the fast pair's tail
+XMNB pbot boost vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.85p ad=0.68p ps=5.7u pd=4.68u
+* local boost inverter
+XMINB boostb boost vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIPB boostb boost vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * WIRES
 * estimated wire load
 CW_vint vint vss 3f
@@ -193,5 +206,11 @@ CW_tail tail vss 5f
 CW_gate gate vss 3f
 * estimated wire load
 CW_corr corr vss 5f
+* estimated wire load
+CW_ptop ptop vss 2f
+* estimated wire load
+CW_pbot pbot vss 2f
+* estimated wire load
+CW_boostb boostb vss 2f
 
 .ends servo

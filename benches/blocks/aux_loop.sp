@@ -27,7 +27,7 @@ Cload_n outn 0 1p
 * out returns the loop, so the probe runs from out into fb
 Xdut sum out fb vdd 0 vbn vbpc settle tia_aux
 Xcopy sum_ref outn outn vdd 0 vbn vbpc settle tia_aux
-Xservo out outn sum vdd 0 vbn settle settle servo
+Xservo out outn sum vdd 0 vbn settle settle 0 servo
 .param vsw=1 high=0
 Vi out fb dc 0 ac {vsw}
 Ii 0 out dc 0 ac {1-vsw}

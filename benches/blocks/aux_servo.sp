@@ -40,7 +40,7 @@ Cload_n outn 0 1p
 Xaux sum outp outp vdd_aux 0 vbn vbpc settle tia_aux
 Xcopy sum_ref outn outn vdd_copy 0 vbn vbpc settle tia_aux
 Vcorr corr sum 0
-Xservo outp outn corr vdd_servo 0 vbn settle settle servo
+Xservo outp outn corr vdd_servo 0 vbn settle settle 0 servo
 
 .control
 save v(outp) v(outn) v(sum) v(xservo.vint) i(vaux) i(vservo) i(vcorr)

@@ -30,7 +30,7 @@ Cload_n outn 0 1p
 * BLOCKS
 Xaux sum outp outp vdd 0 vbn vbpc settle tia_aux
 Xcopy sum_ref outn outn vdd 0 vbn vbpc settle tia_aux
-Xservo outp outn corr vdd 0 vbn settle settle servo
+Xservo outp outn corr vdd 0 vbn settle settle 0 servo
 
 * BREAK
 * corr returns the loop, so the probe runs from corr into sum

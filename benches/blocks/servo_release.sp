@@ -37,7 +37,7 @@ Cload_n outn 0 1p
 * tia_aux stays in its settle state, so that only the servo's own nodes move
 Xaux sum outp outp vdd 0 vbp vbpc vdd tia_aux
 Xcopy sum_ref outn outn vdd 0 vbp vbpc vdd tia_aux
-Xservo outp outn sum vdds 0 vbn settle fast servo
+Xservo outp outn sum vdds 0 vbn settle fast 0 servo
 
 .option method=gear reltol=1e-4 itl1=500 itl4=100
 .control

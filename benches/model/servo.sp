@@ -31,7 +31,7 @@ cfil outf 0 1
 eoutp outpx 0 outf 0 1
 vdrive outpx outp dc 0 ac 0
 
-xdut outp outn corr vdd 0 vbn settle settle servo
+xdut outp outn corr vdd 0 vbn settle settle 0 servo
 
 .option method=gear reltol=1e-4 itl1=500
 .control
