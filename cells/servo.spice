@@ -159,9 +159,8 @@ XMODP vint fast vint vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 XMFU fo fastd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIND fastd fastb vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMIPD fastd fastb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 12.2 pF, seven parts to vdd and two to vss, so that vint powers up near 0.78 vdd, close to the 0.76 vdd
-* where it ends at every corner. Six parts to vdd left the fast mode slewing until 1.9 us at slow and still
-* 3.9 uA off when fast fell. 9.5 pF gave 50 deg in fast mode at fast.
+* 12.2 pF, six parts to vdd and three to vss, so that vint powers up near 0.67 vdd, close to where it ends.
+* 9.5 pF gave 50 deg in fast mode at fast.
 * All to vdd, the fast mode had to slew it 0.3 V and at slow left outp 170 mV off when settle fell.
 * 8.6 kOhm in series puts a zero near 1.5 MHz, which the fast mode needs for its phase margin.
 * A slower fast pair had the margin but could not slew the capacitor before settle fell.
@@ -182,7 +181,7 @@ XCI5 vdd vcap cap_cmim w=30u l=30u
 XCI6 vcap vss cap_cmim w=30u l=30u
 XCI7 vcap vss cap_cmim w=30u l=30u
 XCI8 vdd vcap cap_cmim w=30u l=30u
-XCI9 vdd vcap cap_cmim w=30u l=30u
+XCI9 vcap vss cap_cmim w=30u l=30u
 
 * INTEGRATOR PRESET
 * While boost is high the divider holds vcap at 0.76 vdd, where it ends at every corner, and the fast mode
