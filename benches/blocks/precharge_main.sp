@@ -88,10 +88,22 @@ meas tran vaux_loaded find v(xaux.vbpm) at=3.495u
 meas tran vaux_free find v(xaux.vbpm) at=3.6u
 let step_gp_mv = (vmain_free - vmain_loaded)*1e3
 let step_pg_mv = (vaux_free - vaux_loaded)*1e3
+* charge step of each switch and its dummies, read across its coupling capacitor, since in moves
+* once tia_main's input is released
+let vcgp = v(xmain.gp) - v(in)
+let vcpg = v(xaux.pg) - v(sum)
+meas tran gp_closed find vcgp at=3.495u
+meas tran gp_open find vcgp at=3.6u
+meas tran pg_closed find vcpg at=3.495u
+meas tran pg_open find vcpg at=3.6u
+let charge_gp_mv = (gp_open - gp_closed)*1e3
+let charge_pg_mv = (pg_open - pg_closed)*1e3
 set tau_gp = "$&tau_gp_ns"
 set tau_pg = "$&tau_pg_ns"
 set step_gp = "$&step_gp_mv"
 set step_pg = "$&step_pg_mv"
+set charge_gp = "$&charge_gp_mv"
+set charge_pg = "$&charge_pg_mv"
 
 * OUTPUT IMPEDANCE
 * switch open, 2 MHz
@@ -160,6 +172,8 @@ echo "tau_gp_ns = $tau_gp"
 echo "tau_pg_ns = $tau_pg"
 echo "step_gp_mv = $step_gp"
 echo "step_pg_mv = $step_pg"
+echo "charge_gp_mv = $charge_gp"
+echo "charge_pg_mv = $charge_pg"
 echo "zout_gp_ohm = $zout_gp"
 echo "zout_pg_ohm = $zout_pg"
 echo "pm_gp_loaded_deg = $pm_gp_loaded"
