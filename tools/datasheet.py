@@ -31,7 +31,8 @@ TARGETS = [
     ("make extract", "extracts gm_aux and runs the pulse testbench with it in place"),
     ("make plots", "the pulse and noise density plots of this datasheet"),
     ("make datasheet", "this datasheet and the README's results table, from the last whole run"),
-    ("make test", "unit tests, layout rules and the whole signoff run, as CI runs it"),
+    ("make psr", "supply ripple at outp - outn and at each output at 100 kHz, 1 MHz and 10 MHz, at the three corners"),
+    ("make test", "unit tests, layout rules, the whole signoff run and make psr, as CI runs it"),
 ]
 
 

@@ -15,7 +15,7 @@ The main path is a shunt-feedback TIA whose output `outn` falls with the pulse. 
  bias_cgm: vbp vbpc vbn boost settle fast, to every block
 ```
 
-gm_aux departs from the plan in its ref half. A quarter-size copy of the in half sits on `ref`, and a small regulator holds its drains at the level of `ref` by setting the gate `gr` of its PMOS. `gr` is also the DC level of the in half's PMOS gate, through a 2.2 MOhm feed that filters it, so the ref half sets the in half's bias and never reaches `sum`. dc_replica is a diode-connected copy of tia_main at one fifth, and tia_main has a PMOS cascode only, with 1.5 pF on its output. Each AC-coupled PMOS gate of tia_main and tia_aux is precharged from a local bias diode, a scaled copy of its PMOS fed from `vbn`, which is also the far end of its feed, and tia_main's diode sets dc_replica's PMOS as well. bias_cgm starts its sequence at the supply detector's trip and restarts its timer while the supply still rises. gm_aux's boost ends on `boost`, the gates of tia_main and gm_aux and the servo's filters are released when `settle` falls, and the servo's fast mode ends and tia_aux's gate opens when `fast` falls 0.21 to 0.35 us later. Once `settle` falls it stays low until the supply falls back below the detector's trip.
+gm_aux departs from the plan in its ref half. A quarter-size copy of the in half sits on `ref`, and a small regulator holds its drains at the level of `ref` by setting the gate `gr` of its PMOS. `gr` is also the DC level of the in half's PMOS gate, through a 0.28 MOhm feed that filters it, so the ref half sets the in half's bias and never reaches `sum`. The regulator keeps `gr` stiff, under 0.2 kOhm at 2 MHz, so it is also the precharge source of that gate. dc_replica is a diode-connected copy of tia_main at one fifth, and tia_main has a PMOS cascode only, with 1.5 pF on its output. Each AC-coupled PMOS gate of tia_main and tia_aux is precharged from a local bias diode, a scaled copy of its PMOS, which is also the far end of its feed, and tia_main's diode sets dc_replica's PMOS as well. Each diode is regulated: a sense copy of it sinks a `vbn` copy, and a two-stage loop sinks what the diode node needs, so the diode node stays within 0.15 kOhm at 2 MHz while the gate's coupling capacitor hangs on it. bias_cgm starts its sequence at the supply detector's trip and restarts its timer while the supply still rises. While `boost` is high the servo's integrator is held near its final level, the gates of tia_main and gm_aux and the servo's filters are released when `settle` falls, and the servo's fast mode ends and tia_aux's gate opens when `fast` falls 0.21 to 0.35 us later. Once `settle` falls it stays low until the supply falls back below the detector's trip.
 
 ## Results
 
@@ -77,7 +77,8 @@ On a clean clone of commit 6df99be with an empty HOME, `bash .ci/run` passed in 
 | `make rules` | measures LU.b and the wide-line spacing rules on the drawn gm_aux with `tools/layout_rules.py` |
 | `make unit` | unit tests of the project's own measurement and rule code |
 | `make signoff` | draws gm_aux, then `signoff run` on `signoff/gm_aux.toml` and `signoff/tia.toml`, and records the date and commit of the run for `make datasheet` |
-| `make test` | `make unit`, `make rules`, then `make signoff`; this is what CI runs |
+| `make psr` | the psr testbench on the extracted gm_aux at typ, slow and fast: `outp - outn`, `outp` and `outn` per volt of supply ripple at 100 kHz, 1 MHz and 10 MHz, into `build/psr.log` |
+| `make test` | `make unit`, `make rules`, `make signoff`, then `make psr`; this is what CI runs |
 | `make lock` | copies the locked limits from `../shared/lock` |
 
 A wrong `CORNER` or `BRANCH` stops with the list of valid values. The model needs numpy and scipy and `make plots` needs matplotlib. `.ci/run` installs all three, and a unit test runs the plot script on a small recorded case.

@@ -244,10 +244,52 @@ The sequence of the section Start-up sequence of the architecture: local bias di
 - Budget at fast: every node within 0.5 mV, the steered branches within 0.9 uA.
 - At typ the gates exceed their shares of the budget (0.007 to 0.013 mV) by thirty to sixty times while every branch is within 2%. The shares come from open-loop sensitivities, equal parts and `gp` counted twice, so they are far stricter than the branches need.
 
-### Bound at slow
-- Node and error: at slow both halves of each gate switch sit near threshold, since the gates sit 0.5 to 0.55 V below `vdd`. While `settle` is high `in` and `sum` still move, and the coupling capacitors pull the gates 2.6 to 2.9 mV behind their diodes through the weak switches (`gp`, `gpi` and `pg` of attempt 3). The diodes themselves are within 0.03 mV of their finals, and `vbpc` within 0.4 mV.
-- Time constant: each gate relaxes through its feed. With R C^2 held near 8.8e-16 ohm F^2 and about 40 pF of coupling on `gp` behind 0.44 MOhm, R C is near 20 us, and tia_main's branches leave 2% only at 38.9 us.
-- What no change of this sequence reaches: a release step of 2.7 mV settles to the 0.4 mV that tia_main's branches allow only after 1.9 R C. For that to fit in 2 us, R C would be 1 us, which at the same R C^2 needs 880 pF of coupling on each gate. A later `settle` does not help either, because `fast` already falls at 2.46 us at slow against the 2.5 us of the sequence. The next step is a switch that is fully on at slow (a boosted gate drive, or a precharge amplifier that forces each gate onto its diode), which is a new circuit.
+### Bound at slow, corrected
+This note held that at slow the gates lagged their diodes by a fixed 2.6 to 2.9 mV through switches near threshold, and that only a switch fully on at slow could remove it. That does not hold. A transient of the cells of commit f1c0a72 at slow, read 5 ns before `settle` falls and 0.1 us after, shows each gate holding while its source moves:
+
+| Node | before | after |
+|---|---|---|
+| tia_main `gp` | 548.22 mV | 547.99 mV |
+| its diode `vbpm` | 549.09 mV | 550.26 mV |
+| gm_aux `gpi` | 543.08 mV | 542.84 mV |
+| its source `gr` | 543.67 mV | 545.28 mV |
+
+- `in` still falls at 5.5 mV/us at slow when `settle` falls (1.7 mV/us at typ), with a time constant near 0.36 us (0.18 us at typ), so each coupling capacitor draws about 0.5 uA (`gp`) and 0.7 uA (`gpi`) through its switch from its source.
+- The gate keeps the drop across the switch (about 0.9 to 1.8 kOhm) and the source (about 2.4 kOhm). Once released, the source recovers and the gate does not.
+- So the error is the loaded source's drop, and it falls exponentially as the precharge loop gets faster. With sources of 66 to 177 Ohm at 2 MHz and precharge time constants of 45 to 67 ns at slow (section Start-up, fast and stiff precharge), `gp` and `gpi` are within 0.04 mV of their finals at slow 0.1 us after release, and `pg` within 0.16 mV, most of it its switch's charge.
+
+## Start-up, fast and stiff precharge
+
+Each AC-coupled gate is now precharged through a switch of about 0.5 to 1.2 kOhm from a source of under 0.2 kOhm at 2 MHz. In tia_main and tia_aux the local diode is regulated: a sense copy of the diode PMOS sinks a `vbn` copy into node `sn`, which carries the dominant pole, and a PMOS common source with an NMOS mirror sinks whatever the diode node needs, so the source is still the Vsg of one PMOS at its current. gm_aux's `gr` gets a stiff regulator with its dominant pole at `r`, and its boost is gone. Each attempt below is a `startup` and `startup_ramp` run on the extracted gm_aux (`signoff sim signoff/tia.toml startup startup_ramp`). Gate errors are read 0.1 us after each gate's release against its value at 5 ms, in the matched case.
+
+The block testbenches `precharge_main` and `precharge_gm` (`benches/design.toml`) give these figures for the precharge of attempts 1 to 3, at typ, slow and fast:
+
+| Gate | time constant (ns) | source at 2 MHz (Ohm) | step, loaded to free (mV) | phase margin loaded, free (deg) | switch charge (mV) |
+|---|---|---|---|---|---|
+| tia_main `gp` | 37.3, 61.1, 29.9 | 66, 74, 76 | 0.027, 0.027, 0.040 | 79.2 and 69.8, 85.8 and 72.3, 76.4 and 69.2 | -0.10, -0.13, 0.07 |
+| tia_aux `pg` | 37.2, 67.0, 31.4 | 134, 149, 140 | 0.048, 0.052, 0.058 | 73.1 and 66.3, 83.3 and 69.1, 69.6 and 64.9 | -0.08, -0.21, 0.32 |
+| gm_aux `gpi` from `gr` | 42.7, 45.2, 36.6 | 177, 177, 191 | 0.064, 0.073, 0.059 | 70.8 and 69.6, 74.2 and 75.7, 67.5 and 64.0 | 0.004, 0.031, -0.031 |
+
+The source impedance was read at 2 MHz only. The switch charge is the step across each coupling capacitor 0.1 us after the switch opens (for `gpi` the coupled step that `precharge_gm` prints).
+
+### Attempt 1, commit d579c12
+- Change: the precharge above, merged.
+- Result at slow: startup 3.32 us, skewed 5.22 us, from 30.8 and 31.1 us. Typ and fast were not run on this commit.
+- Gates at slow: `in` 0.05 mV, `gpi` -0.005 mV, `gp` -0.074 mV, `pg` 0.26 mV (0.71 mV with the replica skewed by 5.8 mV). The gates were no longer what held the row.
+- What held it: the servo's steered branches were about 7 uA off when `fast` fell, against 2.6 to 3.3 uA, with `vint` -4.5 mV. The fast mode slewed the integrator from 0.62 `vdd` until 1.9 us and then settled with about 0.2 us, the tail of its proportional-integral loop. Shorting the zero resistor when `fast` fell took away the proportional part, about 2 mV on `vint`, and the normal mode removed the rest with 1.5 us per e-fold.
+
+### Attempt 2, commit 7e364ff
+- Change: seven parts of the integrator capacitor to `vdd` and two to `vss`, so `vint` powers up near 0.78 `vdd`, beside the 0.76 `vdd` where it ends at every corner.
+- Result: startup 1.43 us at slow and 1.09 us at fast, skewed 1.43 and 1.09 us. The typ run stopped on too small a timestep at node `in` at 0.96 us. After a 10 us ramp 5 us or more at slow.
+- Gates at slow: `in` 0.034 mV, `gpi` 0.012 mV, `gp` -0.032 mV, `pg` -0.18 mV, `vint` -0.15 mV. Steered branches within 0.38 uA.
+- What held the ramp row: on a 10 us ramp the fast pair saturates while the supply rises and rails `vint`, which was still 0.11 V short when `fast` fell at slow. The split sets where `vint` starts only on a fast ramp.
+
+### Attempt 3, commit 4896f5b
+- Change: a preset of the integrator. While `boost` is high a 24 kOhm divider holds the capacitor at 0.76 `vdd`, and it is open at both ends once `boost` falls. The capacitor split goes back to six parts to `vdd`, as with the preset the start no longer depends on it and the 7 to 2 split had stopped the typ transient. bias_cgm's logic nodes get estimated wire loads.
+- Result: startup 1.24, 1.44 and 1.12 us at typ, slow and fast. Skewed 1.24, 1.70 and 1.12 us. After a 10 us ramp 1.16, 1.32 and 1.17 us, after a 100 us ramp 1.10, 1.23 and 0.90 us. Every start-up row is met at every corner.
+- Gates at typ, slow and fast: `in` 0.036, 0.035 and -0.11 mV, `gpi` -0.062, 0.009 and -0.23 mV, `gp` -0.035, -0.035 and 0.13 mV, `pg` -0.14, -0.15 and 0.045 mV, `vint` 0.08, -0.46 and 1.28 mV.
+- Steered branches when `fast` falls: within 0.18 uA at typ, 0.86 uA at slow and 2.8 uA at fast, against 4.0, 2.6 and 5.8 uA. At fast the fast pair balances `outp - outn` about 1 mV from the normal pair, which the normal mode then removes.
+- Open: with the replica skewed by -5.8 mV, `pg` is -0.25 mV at slow, and `pg`'s switch charge is -0.21 mV at slow and 0.32 mV at fast against 0.1 mV. The dummies take half the channel charge, while the share that reaches the gate falls with the edge rate and the corner. Scaling both dummies moves slow and fast in the same direction (0.35 of the switch gives -0.07 and 0.66 mV), so the best common size leaves about 0.24 mV at each. Both stand in `signoff/pending`.
 
 ## Testbenches
 
