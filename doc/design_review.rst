@@ -202,3 +202,43 @@ Figures come from the whole ``signoff run signoff/tia.toml`` of 24 December 2026
      - high
      - tia_main's local diode also sets dc_replica's PMOS gate.
      - ``offset`` -4.09 to 3.31 mV (3 sigma of 30 samples at typ). The offset run of commit 7818105 gave a steered current sigma of 17.3 uA, so ``startup_skew`` now skews the replica by 5.8 mV (8.9 uA per mV).
+
+Findings of the review of the start-up plan
+-------------------------------------------
+
+The review read the start-up sequence of commit f1c0a72 and a transient of its cells at slow around the fall of ``settle`` (Design failures, section Bound at slow, corrected). G4 is closed by the precharge of the section Start-up, fast and stiff precharge of Design failures. The others stay open, each with the run that will close it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 24 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run, and result
+   * - G1
+     - A ref half scaled and subtracted at ``sum`` cancels no supply ripple, since ``gr`` carries none and ``ref`` about -50 dB of it.
+     - high
+     - Open. A cancelling half needs the AC environment of ``gpi``, or another way that removes the term at its cause.
+     - Open. To be closed by own rows ``psr_100k``, ``psr_1m`` and ``psr_10m`` together with the SNR row at typ, slow and fast. ``make psr`` records the figures meanwhile: ``outp - outn`` per volt of supply at 100 kHz, 1 MHz and 10 MHz of +4.74, +11.54 and +24.26 dB at typ on commit 0f11adb.
+   * - G2
+     - With ``en`` low the supply current would stay near 20 uA at typ, through the output dividers and the supply detector.
+     - high
+     - Open. ``en``-gated switches at the top of both dividers, matched 5 to 1, and the detector's branches cut by ``en``.
+     - Open. To be closed by own rows ``enable_off_typ`` and ``enable_off_fast`` from a transient, with the slow figure printed.
+   * - G3
+     - Pulling the bias off does not re-arm the sequence, since ``settle`` is latched and the detector still reads a good supply.
+     - high
+     - Open for the enable pin. The brown-out re-arm of bias_cgm already pulls ``detect`` low from a held copy of the supply with no bias current, and the inverted ``en`` can drive the same node.
+     - Open. To be closed by row ``startup_enable`` after 1 ms of ``en`` low and after an ``en`` pulse shorter than the timer, at every corner.
+   * - G4
+     - The precharge source was about 2.4 kOhm behind 0.9 to 1.8 kOhm of switch, so each gate kept the loaded source's drop, and a one-stage shunt-feedback diode does not fit at 1.08 V.
+     - high
+     - A regulated local diode in tia_main and tia_aux (a sense copy into a sink, the dominant pole at its drain, one PMOS common source and an NMOS mirror), a stiff regulator at gm_aux's ``gr``, switches of 0.5 to 1.2 kOhm, and a preset of the servo integrator while ``boost`` is high.
+     - ``precharge_main`` and ``precharge_gm`` at typ, slow and fast on commit d579c12: time constants of 61, 67 and 45 ns at slow for ``gp``, ``pg`` and ``gpi``, sources of 66 to 191 Ohm at 2 MHz, steps of 0.027 to 0.073 mV, phase margins of 64 to 86 deg loaded and free. ``startup`` and ``startup_ramp`` on commit 4896f5b: ``startup`` 1.24, 1.44 and 1.12 us, ``startup_skew`` 1.24, 1.70 and 1.12 us, ``startup_ramp10`` 1.16, 1.32 and 1.17 us at typ, slow and fast. Met. The switch charge of ``pg`` (-0.21 mV at slow, 0.32 mV at fast) stays open.
+   * - G5
+     - Drawing tia_main and tia_aux would rename the branches that the start-up rows measure.
+     - high
+     - Open. Each measured branch brings its source out on a labelled pin of its block, measured through a 0 V source.
+     - Open. To be closed by rows ``startup`` and ``startup_skew`` with all three blocks extracted, each branch printed.
