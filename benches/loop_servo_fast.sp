@@ -8,7 +8,8 @@ cdet in 0 10p
 cloadp outp 0 1p
 cloadn outn 0 1p
 
-xdut in outp outn vdd 0 outn outp sum corr boostout vdd settleout vdd fastout vdd vdd 0 onechannel_core
+* boost low, as the fast mode acquires after boost has fallen and released the integrator's preset
+xdut in outp outn vdd 0 outn outp sum corr boostout 0 settleout vdd fastout vdd vdd 0 onechannel_core
 cboostout boostout 0 10f
 csettleout settleout 0 10f
 cfastout fastout 0 10f
