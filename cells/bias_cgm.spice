@@ -64,6 +64,19 @@ XMPQ1 early detect vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.
 XMNQ2 armed early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMPQ2 armed early vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
+* BROWN-OUT RE-ARM
+* held keeps the last supply on a capacitor behind a PMOS diode whose well is held itself, so
+* neither the diode nor its junction returns the charge when vdd falls. XMBP, XMBN1 and XMBN2 are
+* an inverter on vdd powered from held, so brown rises to held once vdd has fallen well below it.
+* XMRA then pulls detect low with held as its gate drive and no bias current, and the detector
+* restarts from below its trip when the supply returns. A later gate may drive brown as well.
+XMHD held held vdd held sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ diode in its own well
+XCHB held vss cap_cmim w=13u l=13u   $ 0.25 pF, keeps held within 0.1 V through the dip
+XMBP brown vdd held held sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMBN1 brown vdd bstack vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ stacked short devices leak least at vdd of 0.3 V
+XMBN2 bstack vdd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMRA detect brown vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ re-arm
+
 * SETTLE TIMER
 * An RC from armed, read against dt3, which is 2/3 of vdd once armed, so the delay is RC ln 3
 * at every supply and process. Each restart pulse clears it while settle is high. Once settle has
@@ -177,5 +190,8 @@ CW_nrising nrising vss 2f   $ estimated wire load, also keeps the step above the
 CW_boost boost vss 3f   $ estimated wire load
 CW_fast fast vss 3f   $ estimated wire load
 CW_settle settle vss 5f   $ estimated wire load
+CW_held held vss 2f   $ estimated wire load
+CW_brown brown vss 2f   $ estimated wire load
+CW_bstack bstack vss 1f   $ estimated wire load
 
 .ends bias_cgm
