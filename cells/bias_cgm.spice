@@ -116,15 +116,22 @@ XMNB qbias qbias vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XCS vdd sense cap_cmim w=18u l=18u   $ 0.5 pF, small against the 4 uA of XMI1 on a fast ramp
 XCF integ sense cap_cmim w=4u l=4u   $ 25 fF
 XMI1 integ sense vss vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XML1 load1 pcore vdd vdd sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ 4 uA, for a fast reset
+XML1 load1 pload vdd vdd sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ 4 uA, for a fast reset
 XMLC1 integ vss load1 vdd sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ cascode, for gain
 * Both cascodes take vss. On vbpc, the settling of its 5.5 pF after a ramp read as a rise and
 * restarted the timer late.
 XMZ integ zero sense vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMZE integ early sense vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ held below the trip
 XMI2 rising integ vss vss sg13_lv_nmos w=8.4u l=2u ng=1 ad=2.86p as=2.86p pd=18.48u ps=18.48u   $ small gate, so a reset error shows within 0.2 us
-XML2 load2 pcore vdd vdd sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ 4 uA
+XML2 load2 pload vdd vdd sg13_lv_pmos w=16u l=4u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ 4 uA
 XMLC2 rising vss load2 vdd sg13_lv_pmos w=16u l=1u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+
+* LOAD BIAS
+* XMN9 and XMP9 repeat XMN1 and XMP3, so pload sits at pcore and the loads keep their 4 uA. The load
+* gates then hang on a diode of their own. On pcore, a simulation step across a restart edge coupled
+* the swing of load1 and load2 into the core, and through vbn and vbp into every block.
+XMN9 pload ncore vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ copy of XMN1, 10 uA at typ
+XMP9 pload pload vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u   $ copy of XMP3
 
 * RESTART PULSE
 * A one-shot of 100 to 200 ns from an rppd and MIM RC, so each restart clears the timer and
@@ -180,9 +187,28 @@ XMPF2 fd2 fd1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u 
 XMNF3 fast fd2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMPF3 fast fd2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
+* EDGE LOADS
+* The inverter outputs of the restart one-shot and of the sequence delays carry only a few fF of device
+* capacitance, so an edge moved less charge than the 10 fC tolerance of the step control. Steps of up to
+* 0.1 us then crossed a whole edge, Newton drove the chain and the lines it feeds to tens of volts, and
+* the MOS model returned NaN, which stopped the run. With 50 fF each edge moves 30 to 65 fC and the step
+* shortens on it. rising and nrising take none, as load there lengthens the restart period.
+XCE1 nrise vss cap_cmim w=5.8u l=5.8u   $ 50 fF
+XCE2 rise vss cap_cmim w=5.8u l=5.8u   $ 50 fF
+XCE3 nzero vss cap_cmim w=5.8u l=5.8u   $ 50 fF
+XCE4 zero vss cap_cmim w=5.8u l=5.8u   $ 50 fF
+XCE5 nd vss cap_cmim w=5.8u l=5.8u   $ 50 fF
+XCE6 delay1 vss cap_cmim w=5.8u l=5.8u   $ 50 fF
+XCE7 delay2 vss cap_cmim w=5.8u l=5.8u   $ 50 fF
+XCE8 sd1 vss cap_cmim w=5.8u l=5.8u   $ 50 fF
+XCE9 sd2 vss cap_cmim w=5.8u l=5.8u   $ 50 fF
+XCE10 fd1 vss cap_cmim w=5.8u l=5.8u   $ 50 fF
+XCE11 fd2 vss cap_cmim w=5.8u l=5.8u   $ 50 fF
+
 * WIRE LOADS
 CW_ncore ncore vss 3f   $ estimated wire load
 CW_pcore pcore vss 3f   $ estimated wire load
+CW_pload pload vss 3f   $ estimated wire load
 CW_vbp vbp vss 5f   $ estimated wire load
 CW_vbn vbn vss 5f   $ estimated wire load
 CW_vbpc vbpc vss 3f   $ estimated wire load
