@@ -216,32 +216,8 @@ CW_nrising nrising vss 2f   $ estimated wire load, also keeps the step above the
 CW_boost boost vss 3f   $ estimated wire load
 CW_fast fast vss 3f   $ estimated wire load
 CW_settle settle vss 5f   $ estimated wire load
-<<<<<<< HEAD
-CW_detect detect vss 2f   $ estimated wire load
-CW_early early vss 2f   $ estimated wire load
-CW_armed armed vss 2f   $ estimated wire load
-CW_qm qm vss 2f   $ estimated wire load
-CW_nd nd vss 2f   $ estimated wire load
-CW_delay1 delay1 vss 2f   $ estimated wire load
-CW_delay2 delay2 vss 2f   $ estimated wire load
-CW_boostd boostd vss 2f   $ estimated wire load
-CW_sd1 sd1 vss 2f   $ estimated wire load
-CW_sd2 sd2 vss 2f   $ estimated wire load
-CW_settled settled vss 2f   $ estimated wire load
-CW_fd1 fd1 vss 2f   $ estimated wire load
-CW_fd2 fd2 vss 2f   $ estimated wire load
-CW_kick kick vss 2f   $ estimated wire load
-CW_sense sense vss 2f   $ estimated wire load
-CW_integ integ vss 2f   $ estimated wire load
-CW_rising rising vss 2f   $ estimated wire load
-CW_nrise nrise vss 2f   $ estimated wire load
-CW_rise rise vss 2f   $ estimated wire load
-CW_nzero nzero vss 2f   $ estimated wire load
-CW_zero zero vss 2f   $ estimated wire load
-=======
 CW_held held vss 2f   $ estimated wire load
 CW_brown brown vss 2f   $ estimated wire load
 CW_bstack bstack vss 1f   $ estimated wire load
->>>>>>> h3
 
 .ends bias_cgm
