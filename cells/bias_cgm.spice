@@ -87,7 +87,7 @@ XRM2 rm1 rm2 vss rppd w=0.5u l=138u b=0
 XRM3 rm2 rm3 vss rppd w=0.5u l=138u b=0
 XRM4 rm3 rm4 vss rppd w=0.5u l=138u b=0
 XRM5 rm4 timer vss rppd w=0.5u l=138u b=0
-XCT timer vss cap_cmim w=28.3u l=28.3u   $ 1.25 pF, 0.5 us to dt3
+XCT timer vss cap_cmim w=25.3u l=25.3u   $ 1.0 pF, 0.4 us to dt3
 XMNR timer early vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ clears the cap when the detector falls back
 XMNT1 timer rise trs vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ restart on a rising supply
 XMNT2 trs settle vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ only while settle is high
