@@ -27,10 +27,10 @@ bias_cgm, `bias_startup` and `bias_ramp`, on the netlist of commit f1c0a72. Its 
 | boost, settle, fast after a 10 us ramp ends (us) | 0.62, 1.02, 1.29 | 0.59, 1.05, 1.37 | 0.52, 1.03, 1.38 | 0.73, 1.04, 1.25 |
 | boost, settle, fast after a 100 us ramp ends (us) | 0.42, 0.81, 1.08 | 0.56, 1.02, 1.34 | 0.36, 0.88, 1.23 | 0.59, 0.90, 1.11 |
 | settle after a 20 mV step at 50 us | low | low | low | low |
-| settle after a dip to 0.3 V | stays low | re-armed | re-armed | re-armed |
-| settle falls after the dip ends (us) | none | 1.04 | 1.02 | 1.00 |
+| settle after a dip to 0.3 V | re-armed | re-armed | re-armed | re-armed |
+| settle falls after the dip ends (us) | 0.89 | 0.91 | 0.90 | 0.97 |
 
-Rows `settle_fall_mismatch`, `fast_fall`, `ramp_10us`, `ramp_100us`, `settle_after_100us` and `step_latched` of `benches/design.toml` are met at the four crossings. Row `brownout_rearm` is missed at slow_cold and stands open in `signoff/pending`. At 0.3 V and 0 C every device of the detector is deep in subthreshold, and its reference branch carries only picoamperes. `detect` drifts only from 0.36 to 0.23 V over the 2 us dip, so `early` stays low and `armed` stays high. The timer discharges only to 0.42 V and is still above its threshold when the supply returns. The `bias_ramp` deck of commit b0b15a0, run once at slow_cold with the dip at 0.15 V, re-arms it, and `settle` falls 0.93 us after the dip.
+Rows `settle_fall_mismatch`, `fast_fall`, `ramp_10us`, `ramp_100us`, `settle_after_100us` and `step_latched` of `benches/design.toml` are met at the four crossings. Row `brownout_rearm` is met at the four crossings too (`bias_ramp` on commit cf4f5cf, which gives the two dip rows of the table; the other rows come from the earlier runs named above). At 0.3 V and 0 C every device of the detector is deep in subthreshold, so its reference branch no longer pulls `detect` down. The brown-out sensor of bias_cgm keeps a copy of the supply on 0.25 pF behind a PMOS diode, and an inverter powered from that copy pulls `detect` low through its own NMOS once `vdd` has fallen well below it, with no bias current.
 
 tia_main, `tia_main_gain`:
 

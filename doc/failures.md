@@ -189,9 +189,19 @@ Each entry is a failure that a simulation showed while the first cut was built, 
 - Fix: XCF from 10 to 25 fF, a gain of 20, with no dummy, and a hold of 0.9 pF instead of 1 pF before `fast` falls. `settle_ends` is 2.16 us at slow on the schematic, and `fast` falls at 2.16 to 2.47 us over 30 samples at each crossing (Crossings and corners).
 
 ### Brown-out at slow_cold does not re-arm
-- Seen: a dip to 0.3 V for 2 us leaves `settle` low at slow_cold. The other three crossings re-arm, and `settle` falls again about 1.0 us after the dip.
-- Cause: at 0.3 V and 0 C the detector's reference branch carries only picoamperes, so `detect` falls only from 0.36 to 0.23 V and `early` stays low. The timer discharges only to 0.42 V. A dip to 0.15 V re-arms it (Crossings and corners).
-- Open: a timer discharge gated by the supply reaches only about `vdd` plus one PMOS threshold and gives a short partial restart. Row `brownout_rearm` of `benches/design.toml` stands in `signoff/pending`.
+- Seen: a dip to 0.3 V for 2 us left `settle` low at slow_cold. The other three crossings re-armed, and `settle` fell again about 1.0 us after the dip.
+- Cause: at 0.3 V and 0 C the detector's reference branch carries only picoamperes, so `detect` fell only from 0.36 to 0.23 V and `early` stayed low. The timer discharged only to 0.42 V.
+- Fix: a brown-out sensor in bias_cgm. `held` keeps the last supply on 0.25 pF behind a PMOS diode in its own well, an inverter on `vdd` powered from `held` raises `brown` once `vdd` has fallen well below it, and XMRA pulls `detect` low with no bias current. `brownout_rearm` is met at typ, slow, fast and the four crossings, and `settle` falls 0.81 to 1.02 us after the dip (`bias_ramp` on commit cf4f5cf). A 20 mV step and 20 us of seeded 20 mV supply noise at the seven corners leave `brown` below 10 uV. The sensor draws a few pA.
+
+### Whole-channel transient stopped at a logic edge
+- Seen: a transient of the whole channel with steps of up to 0.1 us stopped on too small a timestep on a 50 us supply ramp at typ (28.4 us) and slow (36.2 us) and on a dip to 0.6 V at fast (1.8 us), reported at node `in` or `ncore`. The start-up testbench stopped the same way at typ at 0.94 us once the servo changed. The cells of commit d579c12 stopped as well.
+- Cause: a NaN, not a stiff node. The inverter outputs of the restart one-shot and the sequence delays carried a few fF, so an edge moved less charge than the step control's tolerance and one step crossed a whole edge. The OSDI PSP model has no voltage limiting, so Newton drove those nodes to tens of volts, and the gate charge of the rise detector's loads carried the swing into `pcore`, and through `vbn`, `vbp` and `vbpc` into every block, until a MOS evaluation returned NaN, which ngspice keeps on every retry.
+- Fix: 50 fF of MIM on each inverter output of the one-shot and the sequence, and the rise detector's loads on a diode of their own (`pload`, a copy of the core's XMN1 and XMP3, about 10 uA). Testbench `supply_events` now runs both events to their end at typ, slow, fast and the four crossings, with the idle supply 2.75 mA at typ after the ramp. The same change let the plain operating point converge at typ again.
+
+### Sequence late at slow after the edge loads
+- Seen: with the edge loads, `fast` fell at 2.57 us at slow against the 2.5 us of row `fast_fall`. With the brown-out sensor alone it had reached 2.52 us at ss_bcs_hot.
+- Cause: restarts come every 0.43 to 0.53 us while the supply rises, and where the last one lands after the ramp moves with small changes of timing, by up to one period.
+- Fix: a settle timer of 1.0 pF instead of 1.25 pF, 0.4 us to its threshold. `fast_fall` is 2.00 to 2.46 us over the seven corners, `settle_fall_mismatch` 1.80 to 2.21 us over 30 samples at typ and slow, and `settle_ends` 1.82 to 2.44 us (commit cf4f5cf). The margin at slow is 44 ns, because the landing of the last restart is not designed.
 
 ## Start-up
 
@@ -373,3 +383,8 @@ The source impedance was read at 2 MHz only. The switch charge is the step acros
 - Seen: 1 mV on XM4's threshold moved the servo's balance by 34 mV, and `outn` moved from 0.35 to 0.17 V, though no device of it changed.
 - Cause: a plain operating point can leave bias_cgm's timer latch in either state, and this one came back with `settle` high.
 - Fix: the model's block testbenches hold bias_cgm's own `settle` low with the blocks' one. XM4 then gives -0.85 mV/mV, against 0.85 for XM3.
+
+### Plain operating point lost with the new precharge
+- Seen: after the precharge of tia_main, tia_aux and gm_aux, the plain operating point of the whole circuit failed at slow, and at typ in loop_main, so `pm_main`, `pm_servo`, `op_supply` and `op_balance` gave no value there. A transient operating point settled normally.
+- Cause: the nodesets of gm_aux's regulator were 150 to 180 mV off after its redraw, the bias nodesets were fitted at typ only, and at slow Newton also needed the rise detector and the sequence at their settled levels. At typ, `in`, the outputs and the two ends of loop_main's break had no nodeset, and iterates that left bias_cgm reached every block through `pcore` (section Whole-channel transient stopped at a logic edge).
+- Fix: every nodeset fitted through slow, typ and fast from a transient start-up at each corner, with the detector, timer, rise detector and sequence nodes, `in`, the outputs and the feedback ends added. The plain operating point matches the transient one within 0.05% at each corner.
