@@ -299,7 +299,8 @@ The source impedance was read at 2 MHz only. The switch charge is the step acros
 - Result: startup 1.24, 1.44 and 1.12 us at typ, slow and fast. Skewed 1.24, 1.70 and 1.12 us. After a 10 us ramp 1.16, 1.32 and 1.17 us, after a 100 us ramp 1.10, 1.23 and 0.90 us. Every start-up row is met at every corner.
 - Gates at typ, slow and fast: `in` 0.036, 0.035 and -0.11 mV, `gpi` -0.062, 0.009 and -0.23 mV, `gp` -0.035, -0.035 and 0.13 mV, `pg` -0.14, -0.15 and 0.045 mV, `vint` 0.08, -0.46 and 1.28 mV.
 - Steered branches when `fast` falls: within 0.18 uA at typ, 0.86 uA at slow and 2.8 uA at fast, against 4.0, 2.6 and 5.8 uA. At fast the fast pair balances `outp - outn` about 1 mV from the normal pair, which the normal mode then removes.
-- Open: with the replica skewed by -5.8 mV, `pg` is -0.25 mV at slow, and `pg`'s switch charge is -0.21 mV at slow and 0.32 mV at fast against 0.1 mV. The dummies take half the channel charge, while the share that reaches the gate falls with the edge rate and the corner. Scaling both dummies moves slow and fast in the same direction (0.35 of the switch gives -0.07 and 0.66 mV), so the best common size leaves about 0.24 mV at each. Both stand in `signoff/pending`.
+- With the brown-out sensor, the edge loads of bias_cgm and its 1.0 pF timer (commit cf4f5cf), `startup` is 1.20, 1.46 and 1.01 us at typ, slow and fast, skewed 1.20, 1.46 and 1.01 us, after a 10 us ramp 1.05, 1.19 and 0.97 us and after a 100 us ramp 1.16, 1.36 and 0.82 us. The gates at slow are `gpi` 0.008 mV, `gp` -0.031 mV and `pg` -0.15 mV.
+- Open: with the replica skewed by -5.8 mV, `pg` is -0.23 mV at slow (-0.25 mV on commit 4896f5b), and `pg`'s switch charge is -0.21 mV at slow and 0.32 mV at fast against 0.1 mV. The dummies take half the channel charge, while the share that reaches the gate falls with the edge rate and the corner. Scaling both dummies moves slow and fast in the same direction (0.35 of the switch gives -0.07 and 0.66 mV), so the best common size leaves about 0.24 mV at each. Both stand in `signoff/pending`.
 
 ## Testbenches
 
