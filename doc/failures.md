@@ -280,6 +280,8 @@ The block testbenches `precharge_main` and `precharge_gm` (`benches/design.toml`
 | tia_aux `pg` | 37.2, 67.0, 31.4 | 134, 149, 140 | 0.048, 0.052, 0.058 | 73.1 and 66.3, 83.3 and 69.1, 69.6 and 64.9 | -0.08, -0.21, 0.32 |
 | gm_aux `gpi` from `gr` | 42.7, 45.2, 36.6 | 177, 177, 191 | 0.064, 0.073, 0.059 | 70.8 and 69.6, 74.2 and 75.7, 67.5 and 64.0 | 0.004, 0.031, -0.031 |
 
+The new sources cost little noise. `make noise` on commit d579c12 gives 495.5, 461.3 and 540.0 uV rms at `outp - outn` at typ, slow and fast, 0.07%, 0.27% and 0.18% above commit 0f11adb, with tia_main's regulated diode the largest new term (14 to 19 uV in quadrature). The supply grows by 0.15 mA at typ, to 2.75 mA in the plain operating point of commit 55248b4 (testbench op), of which 10 uA is bias_cgm's new load diode.
+
 The source impedance was read at 2 MHz only. The switch charge is the step across each coupling capacitor 0.1 us after the switch opens (for `gpi` the coupled step that `precharge_gm` prints).
 
 ### Attempt 1, commit d579c12
