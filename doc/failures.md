@@ -196,7 +196,7 @@ Each entry is a failure that a simulation showed while the first cut was built, 
 ### Whole-channel transient stopped at a logic edge
 - Seen: a transient of the whole channel with steps of up to 0.1 us stopped on too small a timestep on a 50 us supply ramp at typ (28.4 us) and slow (36.2 us) and on a dip to 0.6 V at fast (1.8 us), reported at node `in` or `ncore`. The start-up testbench stopped the same way at typ at 0.94 us once the servo changed. The cells of commit d579c12 stopped as well.
 - Cause: a NaN, not a stiff node. The inverter outputs of the restart one-shot and the sequence delays carried a few fF, so an edge moved less charge than the step control's tolerance and one step crossed a whole edge. The OSDI PSP model has no voltage limiting, so Newton drove those nodes to tens of volts, and the gate charge of the rise detector's loads carried the swing into `pcore`, and through `vbn`, `vbp` and `vbpc` into every block, until a MOS evaluation returned NaN, which ngspice keeps on every retry.
-- Fix: 50 fF of MIM on each inverter output of the one-shot and the sequence, and the rise detector's loads on a diode of their own (`pload`, a copy of the core's XMN1 and XMP3, about 10 uA). Testbench `supply_events` now runs both events to their end at typ, slow, fast and the four crossings, with the idle supply 2.75 mA at typ after the ramp. The same change let the plain operating point converge at typ again.
+- Fix: 50 fF of MIM on each inverter output of the one-shot and the sequence, and the rise detector's loads on a diode of their own (`pload`, a copy of the core's XMN1 and XMP3, about 10 uA). Testbench `supply_events` runs both events to their end at typ, slow and fast on commit 43acd5c, with the idle supply 2.75, 1.92 and 3.97 mA after the ramp and `settle` falling 0.88, 1.12 and 0.63 us after its end, and at the four crossings on commit 04c738e, before the shorter settle timer. The same change let the plain operating point converge at typ again.
 
 ### Sequence late at slow after the edge loads
 - Seen: with the edge loads, `fast` fell at 2.57 us at slow against the 2.5 us of row `fast_fall`. With the brown-out sensor alone it had reached 2.52 us at ss_bcs_hot.
