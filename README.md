@@ -61,7 +61,7 @@ make pulse CORNER=typ    # transient with the detector model: peak, peaking time
 bash .ci/run             # installs what the tests use, then runs the test command, make test
 ```
 
-On a clean clone of commit 6df99be with an empty HOME, `bash .ci/run` passed in 823 s on 24 December 2026 (its own count of the test time), with its apt packages already installed on that machine. Its last lines are SIGNOFF PASS for gm_aux and SIGNOFF OPEN for tia, whose open rows are those in `signoff/pending`.
+On a clean clone of commit 43acd5c with an empty HOME, `bash .ci/run` passed in 1370 s on 25 December 2026 (its own count of the test time), with its apt packages already installed on that machine and another simulation sharing the cores for its first 3 minutes. Its last lines are SIGNOFF PASS for gm_aux and for tia, whose open items are those in `signoff/pending`, and the psr figures at the three corners.
 
 ## Make targets
 
