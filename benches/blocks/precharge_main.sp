@@ -117,8 +117,6 @@ set zout_gp = "$&zout_gp_ohm"
 set zout_pg = "$&zout_pg_ohm"
 
 * LOOP GAIN
-alter @n.xmain.xrs.nr1[m] = 1e-9
-alter @n.xaux.xrs.nr1[m] = 1e-9
 alterparam zsw=0
 alterparam probe=1
 foreach state 1 0
