@@ -155,8 +155,8 @@ Figures come from the whole ``signoff run signoff/tia.toml`` of 24 December 2026
    * - E2
      - A slower supply ramp left the channel dead for hundreds of us.
      - high
-     - A rise detector restarts the settle timer while the supply still rises, and the timeout is gone.
-     - Own rows ``startup_ramp100`` 1.21, 1.19 and 0.91 us, met, and ``startup_ramp10`` 1.25 and 1.08 us at typ and fast, open at slow (5 us or more), in the whole run of commit f1c0a72, by the same gate lag as ``startup``.
+     - A rise detector restarts the settle timer while the supply still rises and ``settle`` is high, and the timeout is gone.
+     - Own rows ``startup_ramp100`` 1.21, 1.19 and 0.91 us, met, and ``startup_ramp10`` 1.25 and 1.08 us at typ and fast, open at slow (5 us or more), in the whole run of commit f1c0a72, by the same gate lag as ``startup``. On ramps slower than 100 us ``settle`` can fall before the ramp ends. In whole-circuit runs outside CI it fell before the end of 300 us ramps at typ and fast and of a 200 us ramp at fast.
    * - E3
      - Supply ripple reaches ``outp - outn`` amplified.
      - high

@@ -15,7 +15,7 @@ The main path is a shunt-feedback TIA whose output `outn` falls with the pulse. 
  bias_cgm: vbp vbpc vbn boost settle fast, to every block
 ```
 
-gm_aux departs from the plan in its ref half. A quarter-size copy of the in half sits on `ref`, and a small regulator holds its drains at the level of `ref` by setting the gate `gr` of its PMOS. `gr` is also the DC level of the in half's PMOS gate, through a 0.28 MOhm feed that filters it, so the ref half sets the in half's bias and never reaches `sum`. The regulator keeps `gr` stiff, under 0.2 kOhm at 2 MHz, so it is also the precharge source of that gate. dc_replica is a diode-connected copy of tia_main at one fifth, and tia_main has a PMOS cascode only, with 1.5 pF on its output. Each AC-coupled PMOS gate of tia_main and tia_aux is precharged from a local bias diode, a scaled copy of its PMOS, which is also the far end of its feed, and tia_main's diode sets dc_replica's PMOS as well. Each diode is regulated: a sense copy of it sinks a `vbn` copy, and a two-stage loop sinks what the diode node needs, so the diode node stays within 0.15 kOhm at 2 MHz while the gate's coupling capacitor hangs on it. bias_cgm starts its sequence at the supply detector's trip and restarts its timer while the supply still rises. While `boost` is high the servo's integrator is held near its final level, the gates of tia_main and gm_aux and the servo's filters are released when `settle` falls, and the servo's fast mode ends and tia_aux's gate opens when `fast` falls 0.21 to 0.35 us later. Once `settle` falls it stays low until the supply falls back below the detector's trip.
+gm_aux departs from the plan in its ref half. A quarter-size copy of the in half sits on `ref`, and a small regulator holds its drains at the level of `ref` by setting the gate `gr` of its PMOS. `gr` is also the DC level of the in half's PMOS gate, through a 0.28 MOhm feed that filters it, so the ref half sets the in half's bias and never reaches `sum`. The regulator keeps `gr` stiff, under 0.2 kOhm at 2 MHz, so it is also the precharge source of that gate. dc_replica is a diode-connected copy of tia_main at one fifth, and tia_main has a PMOS cascode only, with 1.5 pF on its output. Each AC-coupled PMOS gate of tia_main and tia_aux is precharged from a local bias diode, a scaled copy of its PMOS, which is also the far end of its feed, and tia_main's diode sets dc_replica's PMOS as well. Each diode is regulated: a sense copy of it sinks a `vbn` copy, and a two-stage loop sinks what the diode node needs, so the diode node stays within 0.15 kOhm at 2 MHz while the gate's coupling capacitor hangs on it. bias_cgm starts its sequence at the supply detector's trip and restarts its timer while the supply still rises and `settle` is high. While `boost` is high the servo's integrator is held near its final level, the gates of tia_main and gm_aux and the servo's filters are released when `settle` falls, and the servo's fast mode ends and tia_aux's gate opens when `fast` falls 0.21 to 0.35 us later. Once `settle` has fallen it stays low, and only the supply detector, falling back below its trip, restarts the sequence. On a ramp slower than 100 us `settle` can therefore fall before the supply is up, and the AC-coupled gates of tia_main, gm_aux and tia_aux then reach their levels through their feeds after the ramp. In whole-circuit runs outside CI it fell before the end of 300 us ramps at typ and fast and of a 200 us ramp at fast.
 
 ## Results
 
@@ -108,4 +108,4 @@ A wrong `CORNER` or `BRANCH` stops with the list of valid values. The model need
 | `vdd` | supply | 1.08 to 1.32 V |
 | `vss` | ground | |
 
-`onechannel_tia` has one parameter, `supply`. Given the supply voltage it includes the IP's nodesets, which a plain operating point at a steady supply needs, since Newton from zero diverges on the whole circuit at some corners. Its default of 0 leaves them out, as every testbench with a supply ramp does.
+`onechannel_tia` has one parameter, `supply`. Given the supply voltage it includes the IP's nodesets, since Newton from zero diverges on the whole circuit at some corners. Its default of 0 leaves them out, as every testbench with a supply ramp does. The nodesets are fitted at the slow, typ and fast corners. At ss, 1.32 V and 0 C with bcs resistors and capacitors the plain operating point fails with them, as a run outside CI showed, and the working point there is taken from a transient start-up.

@@ -19,7 +19,7 @@ Every figure here comes from the whole `signoff run` of 25 December 2026 on comm
 
 | Parameter | Default | Use |
 |---|---|---|
-| `supply` | 0 | the supply voltage, to include the IP's nodesets, which a plain operating point at a steady supply needs |
+| `supply` | 0 | the supply voltage, to include the IP's nodesets for a plain operating point at a steady supply. They are fitted at the slow, typ and fast corners. At ss, 1.32 V and 0 C with bcs resistors and capacitors the plain operating point fails with them, as a run outside CI showed, and the working point there is taken from a transient start-up |
 
 ## Operating range
 
