@@ -61,7 +61,9 @@ datasheet: plots
 
 # LAYOUT
 .PHONY: layout extract rules
-KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's pycell library writes and then deletes a file of fixed name in the temp folder as it
+# loads, so two klayout runs at once, as in signoff's fault builds, each need a folder of their own.
+KLAYOUT = mkdir -p build/tmp && TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # klayout -zz exits 0 when a script raises, so the target checks that a new GDS was written
 layout:

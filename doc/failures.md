@@ -363,6 +363,11 @@ The source impedance was read at 2 MHz only. The switch charge is the step acros
 - Cause: `klayout -zz` ends with status 0 after `sys.exit` or an exception in the script.
 - Fix: the script leaves with `os._exit(1)` and a message, and the target deletes the GDS first and fails if no new one was written.
 
+### Two layout builds at once lost a kit file
+- Seen: on a clean clone of commit 82258e3, CI stopped in gm_aux's faults, since the build of `layout_resistor_end_short` failed with no `/tmp/bondpad_code_pre.py`.
+- Cause: as it loads, the kit's pycell library writes each preprocessed module to a file of fixed name in the temp folder, loads it and deletes it. When two klayout runs load it at once, as they can within signoff's run of gm_aux, one can delete the file that the other is about to load.
+- Fix: every klayout run of the Makefile gets a temp folder of its own under `build/tmp`.
+
 ### Long start-up transient stopped at node in
 - Seen: the 5 ms run stopped on too small a timestep at node `in` near the fall of settle, on the extracted gm_aux, and so did one offset sample at slow.
 - Fix: supply points every 10 ns from 1.4 to 2.9 us, which hold the steps short there, and steps of at most 0.25 us in the long run.
