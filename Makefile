@@ -62,8 +62,9 @@ datasheet: plots
 # LAYOUT
 .PHONY: layout extract rules
 # The kit's pycell library writes and then deletes a file of fixed name in the temp folder as it
-# loads, so two klayout runs at once, as in signoff's fault builds, each need a folder of their own.
-KLAYOUT = mkdir -p build/tmp && TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout.XXXXXX) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# loads, so klayout runs that may overlap, as within a signoff run, each need a folder of their own.
+KLAYOUT_TMP = $(CURDIR)/build/tmp
+KLAYOUT = mkdir -p $(KLAYOUT_TMP) && TMPDIR=$$(mktemp -d $(KLAYOUT_TMP)/klayout.XXXXXX) KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # klayout -zz exits 0 when a script raises, so the target checks that a new GDS was written
 layout:
